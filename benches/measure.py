@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Waveform figures for the transient benches (thd, function, startup)."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_wrdata(path):
+    """Read an ngspice wrdata file: time and one or more vectors, as (t, [columns])."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
+    if len(rows) < 4:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1 or len(rows[0]) % 2:
+        raise MeasureError(f"{path}: ragged or odd column count {sorted(widths)}")
+    data = np.array(rows)
+
+    # wrdata writes a time column before every vector
+    t = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.allclose(data[:, column], t):
+            raise MeasureError(f"{path}: time columns differ")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return t, [data[:, column] for column in range(1, data.shape[1], 2)]
+
+
+def window(t, v, start, stop, points):
+    """Resample v uniformly on [start, stop), so a DFT of whole periods has no leakage."""
+    if start < t[0] - 1e-12 or stop > t[-1] + 1e-12 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, t, v)
+
+
+def tone_amplitudes(t, v, fundamental, start, periods, harmonics, points_per_period=2000):
+    """Peak amplitude of each multiple of the fundamental over a whole number of periods."""
+    stop = start + periods / fundamental
+    grid, samples = window(t, v, start, stop, periods * points_per_period)
+    samples = samples - samples.mean()
+    amplitudes = []
+    for harmonic in harmonics:
+        phase = 2 * math.pi * harmonic * fundamental * grid
+        in_phase = 2 * np.mean(samples * np.cos(phase))
+        quadrature = 2 * np.mean(samples * np.sin(phase))
+        amplitudes.append(math.hypot(in_phase, quadrature))
+    return amplitudes
+
+
+def thd_db(t, v, fundamental, start, periods=1, highest=9):
+    amplitudes = tone_amplitudes(t, v, fundamental, start, periods, range(1, highest + 1))
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    return 20 * math.log10(max(distortion, 1e-30) / amplitudes[0])
+
+
+def rejection_db(t, v, low, high, start, duration):
+    """Pass-band tone over stop-band tone, in dB, for two tones of equal input amplitude."""
+    base = math.gcd(int(round(low)), int(round(high)))
+    periods = int(round(duration * base))
+    if base <= 0 or periods < 1:
+        raise MeasureError("tones need a common whole-hertz base inside the window")
+    harmonics = [int(round(low)) // base, int(round(high)) // base]
+    amplitudes = tone_amplitudes(t, v, base, start, periods, harmonics,
+                                 points_per_period=max(2000, 40 * harmonics[1]))
+    # a filter gives far less than 120 dB here, so more means a tone never reached the output
+    if min(amplitudes) <= 1e-6 * max(amplitudes):
+        raise MeasureError("a tone is missing")
+    return 20 * math.log10(amplitudes[0] / amplitudes[1])
+
+
+def settle_time(t, x, target, tolerance):
+    """First time after which x stays within tolerance of target to the end of the record."""
+    outside = np.nonzero(np.abs(x - target) > tolerance)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError("still outside the tolerance at the end of the record")
+    return float(t[last + 1])
+
+
+def startup_ms(path, cm_tolerance=0.010, reference_tolerance=0.05):
+    """Columns: output common mode, vcm, reference current. Time from t = 0 (ramp start)."""
+    t, columns = load_wrdata(path)
+    if len(columns) != 3:
+        raise MeasureError(f"{path}: expected 3 vectors, found {len(columns)}")
+    common_mode, vcm, reference = columns
+    final = reference[-1]
+    if final <= 0:
+        raise MeasureError(f"{path}: reference current is {final:g} at the end")
+    cm_settled = settle_time(t, common_mode - vcm, 0.0, cm_tolerance)
+    reference_settled = settle_time(t, reference, final, reference_tolerance * final)
+    return 1e3 * max(cm_settled, reference_settled)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("figure", choices=["thd", "reject", "startup"])
+    parser.add_argument("files", nargs="+", help="wrdata files, relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--f0", type=float, default=100.0)
+    parser.add_argument("--f1", type=float, default=8000.0)
+    parser.add_argument("--start", type=float, default=2e-3)
+    parser.add_argument("--duration", type=float, default=10e-3)
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = [os.path.join(folder, name) for name in args.files]
+    try:
+        for path in paths:
+            if args.figure == "startup":
+                print(f"startup_ms = {startup_ms(path):.6g}")
+                continue
+            t, columns = load_wrdata(path)
+            if len(columns) != 1:
+                raise MeasureError(f"{path}: expected 1 vector, found {len(columns)}")
+            if args.figure == "thd":
+                periods = int(round(args.duration * args.f0))
+                print(f"thd_db = {thd_db(t, columns[0], args.f0, args.start, periods):.6g}")
+            else:
+                print(f"reject_db = {rejection_db(t, columns[0], args.f0, args.f1, args.start, args.duration):.6g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

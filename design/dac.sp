@@ -1,0 +1,81 @@
+* dac: binary-weighted I1 and fixed I2 from the unit sink, current steered
+
+.subckt dac vdd vss vbn code3 code2 code1 code0 vb1 vb2
+
+* switch drivers, two inverters a bit
+Xdrive0 vdd vss code0 off0 on0 dac_driver
+Xdrive1 vdd vss code1 off1 on1 dac_driver
+Xdrive2 vdd vss code2 off2 on2 dac_driver
+Xdrive3 vdd vss code3 off3 on3 dac_driver
+
+* I1 diode
+Xdiode1 vb1 vb1 vdd vdd sg13_lv_pmos w=4u l=10u
+Xwire1 vb1 vss cparasitic c=50f
+
+* I1 base, 0.75 of a unit in one device, switch held on
+Xbase1 tail_base1 vbn vss vss sg13_lv_nmos w=0.75u l=10u
+Xsteer_base1 vb1 vdd tail_base1 vss sg13_lv_nmos w=0.225u l=0.13u
+
+* Steering switches are scaled with the group weight, so every unit tail sits
+* at the same voltage. The 10 um units still gain about 4 % per 100 mV of drain voltage.
+
+* bit 0, one unit
+Xunit0_0 tail0 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xsteer0 vb1 on0 tail0 vss sg13_lv_nmos w=0.3u l=0.13u
+Xdump0 vdd off0 tail0 vss sg13_lv_nmos w=0.3u l=0.13u
+
+* bit 1, two units
+Xunit1_0 tail1 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit1_1 tail1 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xsteer1 vb1 on1 tail1 vss sg13_lv_nmos w=0.6u l=0.13u
+Xdump1 vdd off1 tail1 vss sg13_lv_nmos w=0.6u l=0.13u
+
+* bit 2, four units
+Xunit2_0 tail2 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit2_1 tail2 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit2_2 tail2 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit2_3 tail2 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xsteer2 vb1 on2 tail2 vss sg13_lv_nmos w=1.2u l=0.13u
+Xdump2 vdd off2 tail2 vss sg13_lv_nmos w=1.2u l=0.13u
+
+* bit 3, eight units
+Xunit3_0 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_1 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_2 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_3 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_4 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_5 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_6 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit3_7 tail3 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xsteer3 vb1 on3 tail3 vss sg13_lv_nmos w=2.4u l=0.13u
+Xdump3 vdd off3 tail3 vss sg13_lv_nmos w=2.4u l=0.13u
+
+* I2 diode
+Xdiode2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+Xwire2 vb2 vss cparasitic c=50f
+
+* I2 base
+Xbase2 tail_base2 vbn vss vss sg13_lv_nmos w=0.75u l=10u
+Xsteer_base2 vb2 vdd tail_base2 vss sg13_lv_nmos w=0.225u l=0.13u
+
+* I2 eight units, a copy of bit 3 held at one so that I1 = I2 at code 8
+Xunit8_0 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_1 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_2 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_3 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_4 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_5 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_6 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xunit8_7 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
+Xsteer8 vb2 vdd tail8 vss sg13_lv_nmos w=2.4u l=0.13u
+Xdump8 vdd vss tail8 vss sg13_lv_nmos w=2.4u l=0.13u
+
+.ends dac
+
+* inverter pair: off = not code, on = code
+.subckt dac_driver vdd vss code off on
+Xpoff off code vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+Xnoff off code vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xpon on off vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+Xnon on off vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends dac_driver

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was checked against the specification by reviewers who had no part in it, working
+concrete cases by hand. Each finding below was fixed in the plan before design started, and
+no limit of the specification was eased. The last column names the row or run that shows
+the fix, and says where that run is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With all of C1 floating, n1 has well under 1 pF of common-mode capacitance and three
+       CMFB loops on it, so a loop tuned for n2 is nearly unstable on n1. The bench only
+       watched the output.
+     - critical
+     - Part of C1 is grounded (Cg1 per side), giving n1 at least three times the
+       common-mode capacitance of n2. The step bench watches n1 and the output.
+     - ``stability`` row (``cmstep``, four figures: n1 and output at codes 0 and 15).
+       Mismatch samples of the n1 step are still to be run.
+   * - 2
+     - Diode-connected NMOS in weak inversion are not saturated at ff_hot. In this kit it is
+       worse than the plan assumed: an NMOS diode at 4 nA sits at 45 mV there, against
+       4VT = 124 mV, so every mirror it feeds is off by up to 1.3 times.
+     - critical
+     - NMOS diodes whose current is copied are level-shifted or sized so that their drain
+       keeps 4VT at ff_hot. PMOS diodes are used where possible.
+     - ``vds_min_mv`` of the block benches at ff_hot (``gm_dc``, ``bias_op``); ``reach_low``
+       and ``drift`` once the corners are run.
+   * - 3
+     - I1 passed through a turnaround mirror that I2 did not, so K at code 8 was not 1.
+     - major
+     - I1 and I2 come from identical chains in the DAC: NMOS units on ``vbn`` into
+       identical PMOS diodes driving ``vb1`` and ``vb2``.
+     - ``dac_codes`` (``ratio8``), ``drift`` and the ``fc8`` goals.
+   * - 4
+     - A DAC unit switched off at its gate still leaks at ff_hot, which adds about a third
+       to I1 at code 0.
+     - major
+     - Units are always on and steered into the ``vb1`` diode or to the supply by series
+       switches driven rail to rail, so the off switch has a negative gate-source voltage.
+     - ``dac_codes`` at ff_hot; ``reach_low`` at ff_hot once the corners are run.
+   * - 5
+     - A CMFB tail scaled with the code leaves its devices far below 2 nA at code 0, and
+       scaling it up breaks the power budget.
+     - major
+     - The differential-difference pair has a fixed tail from the reference and drives the
+       load gates directly.
+     - ``power`` and ``stability`` rows.
+   * - 6
+     - The 2 nA branch floor held only at 27 °C, because the bias current is PTAT over R.
+     - major
+     - Iu = 4 nA, so the smallest branch keeps 2.1 nA at ss_cold. Capacitors grow to suit.
+     - Smallest branch current at ss_cold, to be added as a row with the corner runs.
+   * - 7
+     - The room left for transistor terms at ff_cold was overstated (4.3%, not 5%).
+     - major
+     - The transistor allowance is +3% at ff_cold, and output conductance stays under 0.5%
+       of Gm.
+     - ``fc8_spread_up`` goal; ``go_ns`` of ``gm_dc``.
+   * - 8
+     - The tuning span had little margin at either end, and raising c0 makes both ends
+       worse.
+     - major
+     - Allowances of -5% and +3% leave about 12% at both ends with mp/mn = 1. K at codes 0
+       and 15 is measured at ff_cold and ss_hot before the capacitors are fixed.
+     - ``reach_low``, ``reach_high``; the note on the translinear gain.
+   * - 9
+     - A DC gain sigma of 0.3 dB fails mean plus three sigma within 1 dB about half the time.
+     - major
+     - Target sigma 0.2 dB, with Gm-setting devices of at least 100 µm² and NMOS loop
+       devices of at least 200 µm².
+     - ``gain_mismatch`` row (20 samples).
+   * - 10
+     - Long transients at every corner plus the mismatch samples approach the CI budget.
+     - minor
+     - Sampled rows run at typical only. The THD bench starts from ``.op`` and records one
+       10 ms period after 2 ms.
+     - Bench times in the note on bench run times; CI time in the README.
+   * - 11
+     - An offset target of 3 mV needs about 28,000 µm² of gate.
+     - minor
+     - The target is the stretch limit of 5 mV, with its gate area counted.
+     - ``offset_sigma`` (stretch, 20 samples).
+   * - 12
+     - An NMOS start-up injector at zero gate-source voltage leaks far more than 1% of
+       Iref at ff_hot.
+     - minor
+     - The injector is long and narrow, or its gate is pulled below its source once the
+       reference runs.
+     - ``startup`` row; ``startup_residual_na`` of ``bias_op`` at ff_hot.
+   * - 13
+     - The plan referred to a stability section that did not exist.
+     - minor
+     - The section was written.
+     - The architecture document.
+
+Second review
+-------------
+
+A second reading of the plan found cases that the locked rows cannot see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 26 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Two code pins swapped inside the DAC leave codes 0, 8 and 15 and the set of 16
+       cutoffs unchanged, so every locked row passes while code 4 gives the cutoff of
+       code 2. Crossing the outputs of gm3 instead of gm4 keeps the loop negative and every
+       figure in dB, Hz and % unchanged, but the DC gain becomes -1.
+     - Two rows of our own on the existing benches: the smallest cutoff ratio between
+       successive codes must exceed 1, and the signed DC gain must be positive.
+     - ``code_order`` (``codes.fc_step_min`` at least 1.01) and ``gain_sign``
+       (``ac.gain_signed`` at least 0.5), at every corner.

@@ -1,0 +1,144 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write(path, t, *vectors):
+    with open(path, "w") as handle:
+        for index, time in enumerate(t):
+            handle.write(" ".join(f"{time:.12e} {v[index]:.12e}" for v in vectors) + "\n")
+
+
+def uneven_time(stop, steps, seed=3):
+    # ngspice steps are not uniform
+    rng = np.random.default_rng(seed)
+    increments = rng.uniform(0.5, 1.5, steps)
+    return np.concatenate([[0.0], np.cumsum(increments) / increments.sum() * stop])
+
+
+# thd
+
+@pytest.mark.parametrize("ratio_db", [-40.0, -55.0])
+def test_thd_known_third_harmonic(tmp_path, ratio_db):
+    t = uneven_time(12e-3, 6000)
+    third = 10 ** (ratio_db / 20)
+    v = 0.05 * np.sin(2 * math.pi * 100 * t) + 0.05 * third * np.sin(2 * math.pi * 300 * t + 0.3) + 0.35
+    path = tmp_path / "thd.txt"
+    write(path, t, v)
+    time, columns = measure.load_wrdata(str(path))
+    assert measure.thd_db(time, columns[0], 100, 2e-3, periods=1) == pytest.approx(ratio_db, abs=0.2)
+
+
+def test_thd_doubled_harmonic_moves_6db():
+    t = np.linspace(0, 12e-3, 24001)
+    base = np.sin(2 * math.pi * 100 * t)
+    one = measure.thd_db(t, base + 0.01 * np.sin(2 * math.pi * 200 * t), 100, 2e-3)
+    two = measure.thd_db(t, base + 0.02 * np.sin(2 * math.pi * 200 * t), 100, 2e-3)
+    assert two - one == pytest.approx(6.02, abs=0.05)
+
+
+def test_thd_window_outside_record():
+    t = np.linspace(0, 5e-3, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(t, np.sin(2 * math.pi * 100 * t), 100, 2e-3)
+
+
+# rejection
+
+def test_rejection_sign_follows_tone_order():
+    t = uneven_time(15e-3, 12000)
+    v = 0.02 * np.sin(2 * math.pi * 100 * t) + 0.0002 * np.sin(2 * math.pi * 8000 * t)
+    assert measure.rejection_db(t, v, 100, 8000, 5e-3, 10e-3) == pytest.approx(40.0, abs=0.3)
+    w = 0.0002 * np.sin(2 * math.pi * 100 * t) + 0.02 * np.sin(2 * math.pi * 8000 * t)
+    assert measure.rejection_db(t, w, 100, 8000, 5e-3, 10e-3) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_rejection_missing_tone_fails():
+    t = np.linspace(0, 15e-3, 30001)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(t, np.sin(2 * math.pi * 100 * t), 100, 8000, 5e-3, 10e-3)
+
+
+# settling
+
+def test_settle_time_of_exponential():
+    t = np.linspace(0, 5e-3, 50001)
+    tau = 0.4e-3
+    x = 1 - np.exp(-t / tau)
+    assert measure.settle_time(t, x, 1.0, 0.01) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert measure.settle_time(t, x, 1.0, 0.02) == pytest.approx(tau * math.log(50), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion():
+    t = np.linspace(0, 1, 1001)
+    x = np.where((t > 0.1) & (t < 0.6), 0.5, 0.0)
+    assert measure.settle_time(t, x, 0.0, 0.1) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_settle_time_never_settles():
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, t, 0.0, 0.1)
+
+
+def test_startup_takes_the_slower_of_the_two(tmp_path):
+    t = np.linspace(0, 10e-3, 10001)
+    vcm = np.full_like(t, 0.35)
+    common_mode = 0.35 - 0.3 * np.exp(-t / 0.5e-3)
+    reference = 35e-9 * (1 - np.exp(-t / 1e-3))
+    path = tmp_path / "startup.txt"
+    write(path, t, common_mode, vcm, reference)
+    expected = 1e3 * max(0.5e-3 * math.log(0.3 / 0.010), 1e-3 * math.log(1 / 0.05))
+    assert measure.startup_ms(str(path)) == pytest.approx(expected, rel=2e-3)
+    write(path, t, reference * 1e7 + 0.35, vcm, common_mode * 1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_ms(str(path))
+
+
+def test_startup_dead_reference_fails(tmp_path):
+    t = np.linspace(0, 1e-3, 100)
+    path = tmp_path / "dead.txt"
+    write(path, t, np.full_like(t, 0.35), np.full_like(t, 0.35), np.zeros_like(t))
+    with pytest.raises(measure.MeasureError):
+        measure.startup_ms(str(path))
+
+
+# files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(str(tmp_path / "none.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(os.path.join(CASES, "garbled_wrdata.txt"))
+
+
+def test_ragged_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(os.path.join(CASES, "ragged_wrdata.txt"))
+
+
+def test_command_line_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["thd", "thd.txt"]) == 1
+    assert "thd_db" not in capsys.readouterr().out
+
+
+def test_command_line_prints_figure(tmp_path, monkeypatch, capsys):
+    t = np.linspace(0, 12e-3, 12001)
+    write(tmp_path / "thd.txt", t, np.sin(2 * math.pi * 100 * t) + 0.001 * np.sin(2 * math.pi * 300 * t))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["thd", "thd.txt"]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("thd_db = ")
+    assert float(line.split("=")[1]) == pytest.approx(-60.0, abs=0.2)
