@@ -33,14 +33,14 @@ echo "iref_na = $&iref_na"
 ac dec 50 1 100k
 let h = v(outp)-v(outn)
 let mag = db(h)
-meas ac gain_db find mag at=1
-meas ac peak max mag
-let peak_db = peak-gain_db
-let corner_level = gain_db-3
-meas ac fc_hz when mag=corner_level cross=last
+meas ac dc_level find mag at=1
+meas ac peak_level max mag
+let peak_db = peak_level-dc_level
+let corner_level = dc_level-3
+meas ac corner_frequency when mag=corner_level cross=last
 let gain_signed = real(h[0])
-echo "fc_hz = $&fc_hz"
-echo "gain_db = $&gain_db"
+echo "fc_hz = $&corner_frequency"
+echo "gain_db = $&dc_level"
 echo "peak_db = $&peak_db"
 echo "gain_signed = $&gain_signed"
 .endc

@@ -35,16 +35,27 @@ foreach code_value 0 15
   let out_cm = (v(outp)+v(outn))/2
   meas tran n1_start find n1_cm at=0.49m
   meas tran n1_final find n1_cm at=4m
-  meas tran n1_peak max n1_cm from=0.5m to=4m
   meas tran out_start find out_cm at=0.49m
   meas tran out_final find out_cm at=4m
-  meas tran out_peak max out_cm from=0.5m to=4m
-  let n1_overshoot = 100*(n1_peak-n1_final)/(n1_final-n1_start)
-  let out_overshoot = 100*(out_peak-out_final)/(out_final-out_start)
-  let n1_step_mv = 1000*(n1_final-n1_start)
-  echo "n1_step_mv = $&n1_step_mv"
+
+  * overshoot counts the largest excursion either way beyond the 10 mV step
+  let n1_excursion = vecmax(abs(n1_cm-n1_start))
+  let out_excursion = vecmax(abs(out_cm-out_start))
+  let n1_overshoot = 100*(n1_excursion-0.01)/0.01
+  let out_overshoot = 100*(out_excursion-0.01)/0.01
+  if n1_overshoot < 0
+    let n1_overshoot = 0
+  end
+  if out_overshoot < 0
+    let out_overshoot = 0
+  end
   echo "overshoot_pct = $&n1_overshoot"
   echo "overshoot_pct = $&out_overshoot"
+
+  let n1_track = 100*abs(n1_final-n1_start-0.01)/0.01
+  let out_track = 100*abs(out_final-out_start-0.01)/0.01
+  echo "track_error_pct = $&n1_track"
+  echo "track_error_pct = $&out_track"
 end
 .endc
 .end

@@ -36,19 +36,19 @@ while code_index < 16
   echo "iref_na = $&iref_na"
   ac dec 50 1 100k
   let mag = db(v(outp)-v(outn))
-  meas ac gain_db find mag at=1
-  meas ac peak max mag
-  let peak_db = peak-gain_db
-  let corner_level = gain_db-3
-  meas ac fc_hz when mag=corner_level cross=last
-  echo "gain_db = $&gain_db"
+  meas ac dc_level find mag at=1
+  meas ac peak_level max mag
+  let peak_db = peak_level-dc_level
+  let corner_level = dc_level-3
+  meas ac corner_frequency when mag=corner_level cross=last
+  echo "gain_db = $&dc_level"
   echo "peak_db = $&peak_db"
-  echo "code_$&code_index""_fc_hz = $&fc_hz"
-  set fc_list = ( $fc_list $&fc_hz )
+  set fc_list = ( $fc_list $&corner_frequency )
   destroy all
   let code_index = code_index + 1
 end
 
+echo "cutoff by code (Hz): $fc_list"
 compose fc values $fc_list
 let fc_min_hz = vecmin(fc)
 let fc_max_hz = vecmax(fc)

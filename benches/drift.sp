@@ -34,14 +34,14 @@ foreach celsius -40 -15 0 27 50 85
   echo "iref_na = $&iref_na"
   ac dec 50 1 100k
   let mag = db(v(outp)-v(outn))
-  meas ac gain_db find mag at=1
-  let corner_level = gain_db-3
-  meas ac fc_hz when mag=corner_level cross=last
-  echo "fc_at_$celsius""c_hz = $&fc_hz"
-  set fc_list = ( $fc_list $&fc_hz )
+  meas ac dc_level find mag at=1
+  let corner_level = dc_level-3
+  meas ac corner_frequency when mag=corner_level cross=last
+  set fc_list = ( $fc_list $&corner_frequency )
   destroy all
 end
 
+echo "cutoff at -40, -15, 0, 27, 50 and 85 C (Hz): $fc_list"
 compose fc values $fc_list
 let change = 100*abs(fc/fc[3]-1)
 let drift_pct = vecmax(change)

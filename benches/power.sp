@@ -28,7 +28,7 @@ rcode0 code0_src code0 1k
 
 .save i(vsup)
 .control
-tran 20u 10m 0 20u uic
+tran 5u 10m 0 5u uic
 meas tran supply_current avg i(vsup) from=8m to=10m
 let power_uw = -supply_current*vdd*1e6
 echo "power_uw = $&power_uw"

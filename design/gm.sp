@@ -1,0 +1,104 @@
+* gm: degenerated PMOS pair, translinear variable-gain mirror, common-mode feedback
+.subckt gm vdd vss inp inn outp outn vcm vbp vbn vb1 vb2
+
+* tail sources, 8.75 units each, built like the DAC's I2 chain
+xtailp sp vbp vdd vdd sg13_lv_pmos w=8u l=10u ng=8
+xtailpf sp vbp vdd vdd sg13_lv_pmos w=0.75u l=10u
+xtailn sn vbp vdd vdd sg13_lv_pmos w=8u l=10u ng=8
+xtailnf sn vbp vdd vdd sg13_lv_pmos w=0.75u l=10u
+
+* input pair
+xinp d2p inp sp sp sg13_lv_pmos w=10u l=10u
+xinn d2n inn sn sn sg13_lv_pmos w=10u l=10u
+
+* degeneration, two halves with gate at vcm
+* w=6.5u gives 1+D about 1.9 and Gm about 420 nS at code 8. More degeneration met the
+* distortion target easily but took the input noise over its limit.
+xdegp mid vcm sp sp sg13_lv_pmos w=6.5u l=10u
+xdegn mid vcm sn sn sg13_lv_pmos w=6.5u l=10u
+
+* translinear loop, side p
+* M2 and M3 are self-cascoded pairs. Plain NMOS here lose about 25% of current per
+* volt of drain voltage, and the wide upper device holds the long lower one saturated.
+xm2p d2p g2p m2p vss sg13_lv_nmos w=16u l=2u
+xm2pb m2p g2p vss vss sg13_lv_nmos w=2.25u l=45u
+xm4p vdd d2p g2p vss sg13_lv_nmos w=0.15u l=15u
+xs2p g2p vbn vss vss sg13_lv_nmos w=1u l=10u
+xi1p ap vb1 vdd vdd sg13_lv_pmos w=4u l=10u
+xi2p ap vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+xm6p vss g2p ap ap sg13_lv_pmos w=2u l=20u
+xm7p d7p g3p ap ap sg13_lv_pmos w=2u l=20u
+xs7p d7p vn2 s7p vss sg13_lv_nmos w=40u l=10u ng=4
+xs7pb s7p vn2 vss vss sg13_lv_nmos w=2u l=10u ng=4
+* l=40u keeps d7p above 4VT at ff_hot and still leaves M7 its drain voltage at ss_cold
+xm5p vdd d7p g3p vss sg13_lv_nmos w=0.15u l=40u
+xs3p g3p vbn vss vss sg13_lv_nmos w=1u l=10u
+xm3p outp g3p m3p vss sg13_lv_nmos w=16u l=2u
+xm3pb m3p g3p vss vss sg13_lv_nmos w=2.25u l=45u
+
+* translinear loop, side n
+xm2n d2n g2n m2n vss sg13_lv_nmos w=16u l=2u
+xm2nb m2n g2n vss vss sg13_lv_nmos w=2.25u l=45u
+xm4n vdd d2n g2n vss sg13_lv_nmos w=0.15u l=15u
+xs2n g2n vbn vss vss sg13_lv_nmos w=1u l=10u
+xi1n an vb1 vdd vdd sg13_lv_pmos w=4u l=10u
+xi2n an vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+xm6n vss g2n an an sg13_lv_pmos w=2u l=20u
+xm7n d7n g3n an an sg13_lv_pmos w=2u l=20u
+xs7n d7n vn2 s7n vss sg13_lv_nmos w=40u l=10u ng=4
+xs7nb s7n vn2 vss vss sg13_lv_nmos w=2u l=10u ng=4
+xm5n vdd d7n g3n vss sg13_lv_nmos w=0.15u l=40u
+xs3n g3n vbn vss vss sg13_lv_nmos w=1u l=10u
+xm3n outn g3n m3n vss sg13_lv_nmos w=16u l=2u
+xm3nb m3n g3n vss vss sg13_lv_nmos w=2.25u l=45u
+
+* follower bypass
+* Each level-shift follower forms a second pole inside its diode loop, which rang at
+* 80 kHz with 13 dB of Gm peaking. These capacitors short the followers above 20 kHz.
+xcbp d2p g2p cap_cmim w=20u l=20u
+xcbn d2n g2n cap_cmim w=20u l=20u
+xcdp d7p g3p cap_cmim w=20u l=20u
+xcdn d7n g3n cap_cmim w=20u l=20u
+
+* I2 sink line
+* The M7 sinks copy I2 from vb2 rather than from vbn, so that K = 1 at code 8 does not
+* rest on vbn units matching the DAC's I2. Four stacked copies give I2/4 to save power.
+xr2a r2a vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+xr2b r2b vb2 r2a vdd sg13_lv_pmos w=4u l=10u
+xr2c r2c vb2 r2b vdd sg13_lv_pmos w=4u l=10u
+xr2d dr vb2 r2c vdd sg13_lv_pmos w=4u l=10u
+xrd dr vn2 mr vss sg13_lv_nmos w=10u l=10u
+xrdb mr vn2 vss vss sg13_lv_nmos w=0.5u l=10u
+xrf vdd dr vn2 vss sg13_lv_nmos w=0.15u l=40u
+xrs vn2 vbn vss vss sg13_lv_nmos w=1u l=10u
+
+* output loads
+xlp lp cmg vdd vdd sg13_lv_pmos w=5u l=10u
+xcp outp vcm lp vdd sg13_lv_pmos w=2u l=10u
+xln ln cmg vdd vdd sg13_lv_pmos w=5u l=10u
+xcn outn vcm ln vdd sg13_lv_pmos w=2u l=10u
+
+* common-mode feedback
+xtas tas vbn vss vss sg13_lv_nmos w=1u l=10u
+xtar tar vbn vss vss sg13_lv_nmos w=1u l=10u
+xtbs tbs vbn vss vss sg13_lv_nmos w=1u l=10u
+xtbr tbr vbn vss vss sg13_lv_nmos w=1u l=10u
+xsa cmx outp tas vss sg13_lv_nmos w=2u l=10u
+xra cmg vcm tar vss sg13_lv_nmos w=2u l=10u
+xsb cmx outn tbs vss sg13_lv_nmos w=2u l=10u
+xrb cmg vcm tbr vss sg13_lv_nmos w=2u l=10u
+* degeneration lowers the loop gm so that the Miller capacitors stay small
+* Each half's gate follows the input beside it, so that a pair answers +x and -x
+* alike and a differential swing does not shift the output common mode.
+xda1 tas outp mida vss sg13_lv_nmos w=0.5u l=50u
+xda2 mida vcm tar vss sg13_lv_nmos w=0.5u l=50u
+xdb1 tbs outn midb vss sg13_lv_nmos w=0.5u l=50u
+xdb2 midb vcm tbr vss sg13_lv_nmos w=0.5u l=50u
+xmx cmx cmx vdd vdd sg13_lv_pmos w=1u l=10u
+xmm cmg cmx vdd vdd sg13_lv_pmos w=1u l=10u
+
+* CMFB compensation
+xccp cmg outp cap_cmim w=25u l=25u
+xccn cmg outn cap_cmim w=25u l=25u
+
+.ends gm
