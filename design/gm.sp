@@ -78,6 +78,13 @@ xcp outp vcm lp vdd sg13_lv_pmos w=2u l=10u
 xln ln cmg vdd vdd sg13_lv_pmos w=5u l=10u
 xcn outn vcm ln vdd sg13_lv_pmos w=2u l=10u
 
+* common-mode clamps
+* A slow supply ramp leaves the outputs near vdd with only the code-0 sink to pull them
+* down, which took 6 ms at ss_cold. These conduct only once an output is a threshold above
+* vcm, and leak picoamperes in normal operation.
+xclp vss vcm outp outp sg13_lv_pmos w=0.15u l=40u
+xcln vss vcm outn outn sg13_lv_pmos w=0.15u l=40u
+
 * common-mode feedback
 xtas tas vbn vss vss sg13_lv_nmos w=1u l=10u
 xtar tar vbn vss vss sg13_lv_nmos w=1u l=10u
@@ -90,10 +97,10 @@ xrb cmg vcm tbr vss sg13_lv_nmos w=2u l=10u
 * degeneration lowers the loop gm so that the Miller capacitors stay small
 * Each half's gate follows the input beside it, so that a pair answers +x and -x
 * alike and a differential swing does not shift the output common mode.
-xda1 tas outp mida vss sg13_lv_nmos w=0.5u l=50u
-xda2 mida vcm tar vss sg13_lv_nmos w=0.5u l=50u
-xdb1 tbs outn midb vss sg13_lv_nmos w=0.5u l=50u
-xdb2 midb vcm tbr vss sg13_lv_nmos w=0.5u l=50u
+xda1 tas outp mida vss sg13_lv_nmos w=0.5u l=100u
+xda2 mida vcm tar vss sg13_lv_nmos w=0.5u l=100u
+xdb1 tbs outn midb vss sg13_lv_nmos w=0.5u l=100u
+xdb2 midb vcm tbr vss sg13_lv_nmos w=0.5u l=100u
 xmx cmx cmx vdd vdd sg13_lv_pmos w=1u l=10u
 xmm cmg cmx vdd vdd sg13_lv_pmos w=1u l=10u
 
