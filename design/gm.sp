@@ -11,11 +11,18 @@ xtailnf sn vbp vdd vdd sg13_lv_pmos w=0.75u l=10u
 xinp d2p inp sp sp sg13_lv_pmos w=10u l=10u
 xinn d2n inn sn sn sg13_lv_pmos w=10u l=10u
 
-* degeneration, two halves with gate at vcm
-* w=6.5u gives 1+D about 1.9 and Gm about 420 nS at code 8. More degeneration met the
+* degeneration, two halves
+* w=9u gives 1+D about 1.9 and Gm about 420 nS at code 8. More degeneration met the
 * distortion target easily but took the input noise over its limit.
-xdegp mid vcm sp sp sg13_lv_pmos w=6.5u l=10u
-xdegn mid vcm sn sn sg13_lv_pmos w=6.5u l=10u
+xdegp mid degate sp sp sg13_lv_pmos w=9u l=10u
+xdegn mid degate sn sn sg13_lv_pmos w=9u l=10u
+
+* degeneration gate bias
+* A scaled copy of the input device hangs from the midpoint, so the gate sits at the input
+* common mode. With the gate on vcm instead, Gm followed the input common mode
+* exponentially, and common-mode offsets from mismatch turned into gain errors of several dB.
+xrep degate degate mid mid sg13_lv_pmos w=1.2u l=10u
+xrepsink degate vbn vss vss sg13_lv_nmos w=1u l=10u
 
 * translinear loop, side p
 * M2 and M3 are self-cascoded pairs. Plain NMOS here lose about 25% of current per
@@ -29,7 +36,7 @@ xi2p ap vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 xm6p vss g2p ap ap sg13_lv_pmos w=2u l=20u
 xm7p d7p g3p ap ap sg13_lv_pmos w=2u l=20u
 xs7p d7p vn2 s7p vss sg13_lv_nmos w=40u l=10u ng=4
-xs7pb s7p vn2 vss vss sg13_lv_nmos w=2u l=10u ng=4
+xs7pb s7p vn2 vss vss sg13_lv_nmos w=8u l=40u ng=4
 * l=40u keeps d7p above 4VT at ff_hot and still leaves M7 its drain voltage at ss_cold
 xm5p vdd d7p g3p vss sg13_lv_nmos w=0.15u l=40u
 xs3p g3p vbn vss vss sg13_lv_nmos w=1u l=10u
@@ -46,7 +53,7 @@ xi2n an vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 xm6n vss g2n an an sg13_lv_pmos w=2u l=20u
 xm7n d7n g3n an an sg13_lv_pmos w=2u l=20u
 xs7n d7n vn2 s7n vss sg13_lv_nmos w=40u l=10u ng=4
-xs7nb s7n vn2 vss vss sg13_lv_nmos w=2u l=10u ng=4
+xs7nb s7n vn2 vss vss sg13_lv_nmos w=8u l=40u ng=4
 xm5n vdd d7n g3n vss sg13_lv_nmos w=0.15u l=40u
 xs3n g3n vbn vss vss sg13_lv_nmos w=1u l=10u
 xm3n outn g3n m3n vss sg13_lv_nmos w=16u l=2u
@@ -63,12 +70,13 @@ xcdn d7n g3n cap_cmim w=20u l=20u
 * I2 sink line
 * The M7 sinks copy I2 from vb2 rather than from vbn, so that K = 1 at code 8 does not
 * rest on vbn units matching the DAC's I2. Four stacked copies give I2/4 to save power.
+* The long lower devices here and in the M7 sinks set K directly, so they carry the area.
 xr2a r2a vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 xr2b r2b vb2 r2a vdd sg13_lv_pmos w=4u l=10u
 xr2c r2c vb2 r2b vdd sg13_lv_pmos w=4u l=10u
 xr2d dr vb2 r2c vdd sg13_lv_pmos w=4u l=10u
 xrd dr vn2 mr vss sg13_lv_nmos w=10u l=10u
-xrdb mr vn2 vss vss sg13_lv_nmos w=0.5u l=10u
+xrdb mr vn2 vss vss sg13_lv_nmos w=2u l=40u
 xrf vdd dr vn2 vss sg13_lv_nmos w=0.15u l=40u
 xrs vn2 vbn vss vss sg13_lv_nmos w=1u l=10u
 
