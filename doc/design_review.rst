@@ -22,7 +22,7 @@ the fix, and says where that run is still to come.
      - critical
      - Part of C1 is grounded (Cg1 per side), giving n1 at least three times the
        common-mode capacitance of n2. The step bench watches n1 and the output.
-     - ``stability`` row (``cmstep``, four figures: n1 and output at codes 0 and 15).
+     - ``stability`` and ``cm_track`` rows (``cmstep``, n1 and output at codes 0 and 15).
        Mismatch samples of the n1 step are still to be run.
    * - 2
      - Diode-connected NMOS in weak inversion are not saturated at ff_hot. In this kit it is
@@ -31,8 +31,8 @@ the fix, and says where that run is still to come.
      - critical
      - NMOS diodes whose current is copied are level-shifted or sized so that their drain
        keeps 4VT at ff_hot. PMOS diodes are used where possible.
-     - ``vds_min_mv`` of the block benches at ff_hot (``gm_dc``, ``bias_op``); ``reach_low``
-       and ``drift`` once the corners are run.
+     - ``loop_headroom`` row (``gm_dc.vds_min_mv`` at least 124 mV at every corner);
+       ``vds_min_mv`` of ``bias_op``; ``reach_low`` and ``drift``.
    * - 3
      - I1 passed through a turnaround mirror that I2 did not, so K at code 8 was not 1.
      - major
@@ -45,7 +45,8 @@ the fix, and says where that run is still to come.
      - major
      - Units are always on and steered into the ``vb1`` diode or to the supply by series
        switches driven rail to rail, so the off switch has a negative gate-source voltage.
-     - ``dac_codes`` at ff_hot; ``reach_low`` at ff_hot once the corners are run.
+     - ``dac_codes`` at ff_hot (off units leak 0.6% of I1 at code 0); ``reach_low`` at
+       ff_hot.
    * - 5
      - A CMFB tail scaled with the code leaves its devices far below 2 nA at code 0, and
        scaling it up breaks the power budget.
@@ -57,13 +58,14 @@ the fix, and says where that run is still to come.
      - The 2 nA branch floor held only at 27 °C, because the bias current is PTAT over R.
      - major
      - Iu = 4 nA, so the smallest branch keeps 2.1 nA at ss_cold. Capacitors grow to suit.
-     - Smallest branch current at ss_cold, to be added as a row with the corner runs.
+     - ``branch_floor`` row (``gm_dc.iout0_na`` at least 2 nA). It is still missed at ss_cold
+       and ff_cold, because the loop's DC ratio at code 0 is lower than planned.
    * - 7
      - The room left for transistor terms at ff_cold was overstated (4.3%, not 5%).
      - major
      - The transistor allowance is +3% at ff_cold, and output conductance stays under 0.5%
        of Gm.
-     - ``fc8_spread_up`` goal; ``go_ns`` of ``gm_dc``.
+     - ``fc8_spread_up`` goal; ``output_conductance`` row (``gm_dc.go_pct`` at most 0.5%).
    * - 8
      - The tuning span had little margin at either end, and raising c0 makes both ends
        worse.
@@ -76,7 +78,8 @@ the fix, and says where that run is still to come.
      - major
      - Target sigma 0.2 dB, with Gm-setting devices of at least 100 µm² and NMOS loop
        devices of at least 200 µm².
-     - ``gain_mismatch`` row (20 samples).
+     - ``gain_mismatch`` row (20 samples). Still missed, see the note on DC gain over
+       mismatch.
    * - 10
      - Long transients at every corner plus the mismatch samples approach the CI budget.
      - minor
@@ -94,7 +97,7 @@ the fix, and says where that run is still to come.
      - minor
      - The injector is long and narrow, or its gate is pulled below its source once the
        reference runs.
-     - ``startup`` row; ``startup_residual_na`` of ``bias_op`` at ff_hot.
+     - ``startup`` row; ``startup_residual`` row (``bias_op.startup_residual_na``).
    * - 13
      - The plan referred to a stability section that did not exist.
      - minor
@@ -122,4 +125,6 @@ A second reading of the plan found cases that the locked rows cannot see.
      - Two rows of our own on the existing benches: the smallest cutoff ratio between
        successive codes must exceed 1, and the signed DC gain must be positive.
      - ``code_order`` (``codes.fc_step_min`` at least 1.01) and ``gain_sign``
-       (``ac.gain_signed`` at least 0.5), at every corner.
+       (``ac.gain_signed`` at least 0.5), at every corner. The planted faults
+       ``dac_code_pins_swapped`` and ``gm3_outputs_crossed`` are these two slips, and each
+       fails its own row while every locked row still passes.

@@ -22,4 +22,4 @@ A plain NMOS diode at these currents has 11 to 68 mV across it at ff_hot, agains
 
 ## Still open
 
-The DAC's unit sinks sit at about 0.8 V of drain and the bias reference at about 0.6 V, so the DAC currents are about 18% above the plan at tt (`dac_codes`, I1 = 41.4 nA at code 8). Gm follows I1 and the capacitors were sized from the simulated Gm, so the cutoff is right, but the power at code 15 is 2.41 µW at tt against the 2.5 µW limit. Cascoding the DAC units would remove most of it.
+The DAC's unit sinks sit at about 0.8 V of drain and the bias reference at about 0.6 V, so the DAC currents are about 18% above the plan at tt (`dac_codes`, I1 = 41.4 nA at code 8). Gm follows I1 and the capacitors were sized from the simulated Gm, so the cutoff is right, but the power at code 15 is 2.38 µW at tt against the 2.5 µW limit (`power` bench). Cascoding the DAC units would remove most of it.

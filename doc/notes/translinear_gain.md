@@ -8,31 +8,31 @@ We chose the PMOS followers (W/L = 0.1) so that their own moderate inversion mak
 
 ## Measured K
 
-K(0) and K(15) below are the cell's Gm at that code divided by its Gm at code 8, from the block testbench `gm_dc` (outputs held at `vcm`, ±1 mV differential input). K(8) is the DC output current of M3 divided by the current of M2 at code 8. The DC ratios at codes 0 and 15 are listed as well, because they set the branch currents and the power.
+K(0) and K(15) below are the cell's Gm at that code divided by its Gm at code 8, from the block testbench `gm_dc` (outputs held at `vcm`, ±1 mV differential input), run with `signoff sim` at each corner on the cell as it now stands. K(8) is the DC output current of M3 divided by the current of M2 at code 8.
 
-| Corner | Gm at code 8 (nS) | K(0) | K(8), DC | K(15) | DC ratio, code 0 | DC ratio, code 15 |
-|---|---|---|---|---|---|---|
-| tt | 337 | 0.088 | 0.981 | 1.66 | 0.059 | 2.00 |
-| ff_cold | 384 | 0.088 | 0.999 | 1.70 | 0.061 | 2.09 |
-| ss_hot | 298 | 0.091 | 0.963 | 1.62 | 0.059 | 1.91 |
-| ff_hot | 365 | 0.074 | 0.974 | 1.61 | 0.079 | 1.94 |
-| ss_cold | 309 | 0.086 | 0.975 | 1.70 | 0.059 | 2.02 |
+| Corner | Gm at code 8 (nS) | K(0) | K(8), DC | K(15) |
+|---|---|---|---|---|
+| tt | 450 | 0.085 | 0.978 | 1.68 |
+| ff_cold | 477 | 0.085 | 0.999 | 1.72 |
+| ss_hot | 409 | 0.088 | 0.959 | 1.64 |
+| ff_hot | 495 | 0.069 | 0.974 | 1.63 |
+| ss_cold | 402 | 0.083 | 0.973 | 1.72 |
 
 The testbench makes the unit current PTAT and scales it with the `rppd` corner and temperature coefficient, so the Gm column already holds the resistor's share of the spread. K(8) lies between 0.96 and 1.00. The shortfall comes mostly from M7, whose drain sits only 0.1 to 0.2 V below its source, and from the different drain voltages of M2 and M3.
 
 ## What it means for the tuning span
 
-All four cells share the code, so the cutoff follows Gm(code) of one cell. With the capacitors sized for 800 Hz at 340 nS and the `cap_cmim` corner added (+10% at ss_hot, -10% at ff_cold), the measured figures give these end points:
+All four cells share the code, so the cutoff follows Gm(code) of one cell. The capacitors were sized after K was known, for about 830 Hz at code 8 at tt, which puts the low end of the span just inside its row at ff_cold and leaves margin at the high end at ss_hot. The `codes` bench on the whole filter gives these end points:
 
 | Corner | Code 0 (Hz) | Code 15 (Hz) | Required |
 |---|---|---|---|
-| tt | 70 | 1316 | |
-| ff_cold | 89 | 1708 | code 0 at or below 100 Hz |
-| ss_hot | 58 | 1031 | code 15 at or above 1 kHz |
+| tt | 68 | 1414 | |
+| ff_cold | 83 | 1663 | code 0 at or below 100 Hz |
+| ss_hot | 56 | 1171 | code 15 at or above 1 kHz |
 
-The low end behaves as the architecture (section Budgets) assumes. K(0) is 0.088 at ff_cold, so code 0 reaches 89 Hz, with 11% of margin. The high end is short. K(15) is 1.62 at ss_hot instead of 1.8, so code 15 reaches 1031 Hz, which leaves 3% of margin instead of 12%. That figure already includes the small transistor term at ss_hot (Gm at code 8 is 2% under its ideal value there, not 5%).
+Code 0 keeps 17% of margin at ff_cold and code 15 keeps 17% at ss_hot. K(15) is about 1.65 instead of the 1.8 that the architecture (section Budgets) assumes, because M3 is in moderate inversion at code 15, and it cannot be wider, because at ff_hot and code 0 its gate is already down to about 40 mV. Recentring the capacitors recovered the margin that this costs.
 
-The W/L of M6 and M7 acts as a knob on the effective exponent, because it sets how far the followers are driven into moderate inversion. We ran two other sizes at tt, with everything else unchanged:
+The W/L of M6 and M7 acts as a knob on the effective exponent, because it sets how far the followers are driven into moderate inversion. We ran two other sizes at tt on an earlier version of the cell, with everything else unchanged:
 
 | M6, M7 | K(0) | K(15) | Code-0 output branch (nA) | Supply current at code 15 (nA) |
 |---|---|---|---|---|
@@ -42,6 +42,4 @@ The W/L of M6 and M7 acts as a knob on the effective exponent, because it sets h
 
 A narrower follower widens the span at both ends, but it starves the code-0 branch and raises the power at the top code.
 
-The span can also be recentred, because the low end has margin to spare. One option is to make the capacitors about 4% smaller, which puts both ends about 7% inside the rows. The other is to widen the I1 range of the DAC at the top codes. Neither has been simulated yet.
-
-The DC ratio at code 0 is 0.059, below the 0.086 that the budget assumes. The output branch then carries 2.07 nA at tt but only 1.49 nA at ss_cold and 1.85 nA at ff_cold, which is below the 2 nA floor. Raising c0 or Iu would fix this, and both belong to the DAC and the bias. The same ratio reaches about 2.0 at code 15, so the output stage draws 140 nA at the top code instead of 126 nA.
+The DC ratio of output to input current at code 0 is about 0.055, below the 0.086 that the budget assumes. The code-0 output branch then carries 1.9 nA at tt, 1.4 nA at ss_cold and 1.7 nA at ff_cold in `gm_dc`, which is below the 2 nA floor (row `branch_floor`, still open). Raising c0 or Iu would fix this, at some cost in power.
