@@ -34,7 +34,7 @@ Each transconductor is a gate-driven, source-degenerated PMOS pair in weak inver
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff sim signoff/mahogany.toml BENCH --corner CORNER` run once for each bench and corner at commit 2027f03. The circuits have not changed since that commit.
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of `.ci/run` on a clean clone of commit 8ae9fb0, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing.
 
 | Row | Specification | tt | Worst corner |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The project also needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python
 | `make sim` | runs the `ac`, `thd` and `function` benches at tt and prints their figures |
 | `make test` | runs the pytest suite and then `signoff run signoff/mahogany.toml`, as CI does |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On the 8-core machine the whole `.ci/run` of commit 8ae9fb0 took 290 s, of which the specification rows took 190 s and the two planted faults 92 s.
 
 ## Repository
 
