@@ -12,7 +12,7 @@ xinp d2p inp sp sp sg13_lv_pmos w=10u l=10u
 xinn d2n inn sn sn sg13_lv_pmos w=10u l=10u
 
 * degeneration, two halves
-* w=9u gives 1+D about 1.9 and Gm about 420 nS at code 8. More degeneration met the
+* w=9u gives 1+D about 1.9 and Gm about 450 nS at code 8. More degeneration met the
 * distortion target easily but took the input noise over its limit.
 xdegp mid degate sp sp sg13_lv_pmos w=9u l=10u
 xdegn mid degate sn sn sg13_lv_pmos w=9u l=10u
@@ -103,6 +103,7 @@ xra cmg vcm tar vss sg13_lv_nmos w=2u l=10u
 xsb cmx outn tbs vss sg13_lv_nmos w=2u l=10u
 xrb cmg vcm tbr vss sg13_lv_nmos w=2u l=10u
 * degeneration lowers the loop gm so that the Miller capacitors stay small
+* At l=50u a half, the loop rang for milliseconds at ss_cold and code 15.
 * Each half's gate follows the input beside it, so that a pair answers +x and -x
 * alike and a differential swing does not shift the output common mode.
 xda1 tas outp mida vss sg13_lv_nmos w=0.5u l=100u
