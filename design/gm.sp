@@ -25,8 +25,9 @@ xrep degate degate mid mid sg13_lv_pmos w=1.2u l=10u
 xrepsink degate vbn vss vss sg13_lv_nmos w=1u l=10u
 
 * translinear loop, side p
-* M2 and M3 are self-cascoded pairs. Plain NMOS here lose about 25% of current per
-* volt of drain voltage, and the wide upper device holds the long lower one saturated.
+* M2 and M3 are self-cascoded pairs. A plain w=1u l=10u NMOS here carries about 27% more
+* current at 0.9 V of drain than at 0.3 V, and the wide upper device holds the long lower
+* one at a fixed drain voltage.
 xm2p d2p g2p m2p vss sg13_lv_nmos w=16u l=2u
 xm2pb m2p g2p vss vss sg13_lv_nmos w=2.25u l=45u
 xm4p vdd d2p g2p vss sg13_lv_nmos w=0.15u l=15u
