@@ -12,8 +12,8 @@ Xdrive3 vdd vss code3 off3 on3 dac_driver
 Xdiode1 vb1 vb1 vdd vdd sg13_lv_pmos w=4u l=10u
 Xwire1 vb1 vss cparasitic c=50f
 
-* I1 base, 0.75 of a unit in one device, switch held on
-Xbase1 tail_base1 vbn vss vss sg13_lv_nmos w=0.75u l=10u
+* I1 base, 1.2 units in one device, switch held on
+Xbase1 tail_base1 vbn vss vss sg13_lv_nmos w=1.2u l=10u
 Xsteer_base1 vb1 vdd tail_base1 vss sg13_lv_nmos w=0.225u l=0.13u
 
 * Steering switches are scaled with the group weight, so every unit tail sits
@@ -55,7 +55,7 @@ Xdiode2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 Xwire2 vb2 vss cparasitic c=50f
 
 * I2 base
-Xbase2 tail_base2 vbn vss vss sg13_lv_nmos w=0.75u l=10u
+Xbase2 tail_base2 vbn vss vss sg13_lv_nmos w=1.2u l=10u
 Xsteer_base2 vb2 vdd tail_base2 vss sg13_lv_nmos w=0.225u l=0.13u
 
 * I2 eight units, a copy of bit 3 held at one so that I1 = I2 at code 8

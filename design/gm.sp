@@ -1,11 +1,11 @@
 * gm: degenerated PMOS pair, translinear variable-gain mirror, common-mode feedback
 .subckt gm vdd vss inp inn outp outn vcm vbp vbn vb1 vb2
 
-* tail sources, 8.75 units each, built like the DAC's I2 chain
-xtailp sp vbp vdd vdd sg13_lv_pmos w=8u l=10u ng=8
-xtailpf sp vbp vdd vdd sg13_lv_pmos w=0.75u l=10u
-xtailn sn vbp vdd vdd sg13_lv_pmos w=8u l=10u ng=8
-xtailnf sn vbp vdd vdd sg13_lv_pmos w=0.75u l=10u
+* tail sources, 10.25 units each
+xtailp sp vbp vdd vdd sg13_lv_pmos w=9u l=10u ng=9
+xtailpf sp vbp vdd vdd sg13_lv_pmos w=1.25u l=10u
+xtailn sn vbp vdd vdd sg13_lv_pmos w=9u l=10u ng=9
+xtailnf sn vbp vdd vdd sg13_lv_pmos w=1.25u l=10u
 
 * input pair
 xinp d2p inp sp sp sg13_lv_pmos w=10u l=10u
@@ -27,38 +27,55 @@ xrepsink degate vbn vss vss sg13_lv_nmos w=1u l=10u
 * translinear loop, side p
 * M2 and M3 are self-cascoded pairs. A plain w=1u l=10u NMOS here carries about 27% more
 * current at 0.9 V of drain than at 0.3 V, and the wide upper device holds the long lower
-* one at a fixed drain voltage.
+* one at a fixed drain voltage. The lower device at W/L 0.076 keeps M2 near weak inversion,
+* so the code-0 output branch is not starved. Wider puts the gate of M3 under 30 mV at ff_hot.
 xm2p d2p g2p m2p vss sg13_lv_nmos w=16u l=2u
-xm2pb m2p g2p vss vss sg13_lv_nmos w=2.25u l=45u
-xm4p vdd d2p g2p vss sg13_lv_nmos w=0.15u l=15u
+xm2pb m2p g2p vss vss sg13_lv_nmos w=3.4u l=45u
+* l=40u keeps d2p above 4VT at ff_hot with the wider M2
+xm4p vdd d2p g2p vss sg13_lv_nmos w=0.15u l=40u
 xs2p g2p vbn vss vss sg13_lv_nmos w=1u l=10u
 xi1p ap vb1 vdd vdd sg13_lv_pmos w=4u l=10u
-xi2p ap vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+* M7 runs at I2/4 from a stack of four copies, with W/L/4 as a stack of four followers,
+* so K is unchanged and the follower current falls by 3/4 of I2. M6 keeps all of I1,
+* because I1/4 at code 0 would fall under the 2 nA branch floor.
+xi2p i2pa vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+xi2pb i2pb vb2 i2pa vdd sg13_lv_pmos w=4u l=10u
+xi2pc i2pc vb2 i2pb vdd sg13_lv_pmos w=4u l=10u
+xi2pd ap vb2 i2pc vdd sg13_lv_pmos w=4u l=10u
 xm6p vss g2p ap ap sg13_lv_pmos w=2u l=20u
-xm7p d7p g3p ap ap sg13_lv_pmos w=2u l=20u
-xs7p d7p vn2 s7p vss sg13_lv_nmos w=40u l=10u ng=4
-xs7pb s7p vn2 vss vss sg13_lv_nmos w=8u l=40u ng=4
-* l=40u keeps d7p above 4VT at ff_hot and still leaves M7 its drain voltage at ss_cold
-xm5p vdd d7p g3p vss sg13_lv_nmos w=0.15u l=40u
+xm7p m7pa g3p ap ap sg13_lv_pmos w=2u l=20u
+xm7pb m7pb g3p m7pa ap sg13_lv_pmos w=2u l=20u
+xm7pc m7pc g3p m7pb ap sg13_lv_pmos w=2u l=20u
+xm7pd d7p g3p m7pc ap sg13_lv_pmos w=2u l=20u
+xs7p d7p vn2 s7p vss sg13_lv_nmos w=10u l=10u
+xs7pb s7p vn2 vss vss sg13_lv_nmos w=2u l=40u
+* l=80u keeps d7p above 4VT at ff_hot, where the wider M3 leaves g3p at about 30 mV
+xm5p vdd d7p g3p vss sg13_lv_nmos w=0.15u l=80u
 xs3p g3p vbn vss vss sg13_lv_nmos w=1u l=10u
 xm3p outp g3p m3p vss sg13_lv_nmos w=16u l=2u
-xm3pb m3p g3p vss vss sg13_lv_nmos w=2.25u l=45u
+xm3pb m3p g3p vss vss sg13_lv_nmos w=3.4u l=45u
 
 * translinear loop, side n
 xm2n d2n g2n m2n vss sg13_lv_nmos w=16u l=2u
-xm2nb m2n g2n vss vss sg13_lv_nmos w=2.25u l=45u
-xm4n vdd d2n g2n vss sg13_lv_nmos w=0.15u l=15u
+xm2nb m2n g2n vss vss sg13_lv_nmos w=3.4u l=45u
+xm4n vdd d2n g2n vss sg13_lv_nmos w=0.15u l=40u
 xs2n g2n vbn vss vss sg13_lv_nmos w=1u l=10u
 xi1n an vb1 vdd vdd sg13_lv_pmos w=4u l=10u
-xi2n an vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+xi2n i2na vb2 vdd vdd sg13_lv_pmos w=4u l=10u
+xi2nb i2nb vb2 i2na vdd sg13_lv_pmos w=4u l=10u
+xi2nc i2nc vb2 i2nb vdd sg13_lv_pmos w=4u l=10u
+xi2nd an vb2 i2nc vdd sg13_lv_pmos w=4u l=10u
 xm6n vss g2n an an sg13_lv_pmos w=2u l=20u
-xm7n d7n g3n an an sg13_lv_pmos w=2u l=20u
-xs7n d7n vn2 s7n vss sg13_lv_nmos w=40u l=10u ng=4
-xs7nb s7n vn2 vss vss sg13_lv_nmos w=8u l=40u ng=4
-xm5n vdd d7n g3n vss sg13_lv_nmos w=0.15u l=40u
+xm7n m7na g3n an an sg13_lv_pmos w=2u l=20u
+xm7nb m7nb g3n m7na an sg13_lv_pmos w=2u l=20u
+xm7nc m7nc g3n m7nb an sg13_lv_pmos w=2u l=20u
+xm7nd d7n g3n m7nc an sg13_lv_pmos w=2u l=20u
+xs7n d7n vn2 s7n vss sg13_lv_nmos w=10u l=10u
+xs7nb s7n vn2 vss vss sg13_lv_nmos w=2u l=40u
+xm5n vdd d7n g3n vss sg13_lv_nmos w=0.15u l=80u
 xs3n g3n vbn vss vss sg13_lv_nmos w=1u l=10u
 xm3n outn g3n m3n vss sg13_lv_nmos w=16u l=2u
-xm3nb m3n g3n vss vss sg13_lv_nmos w=2.25u l=45u
+xm3nb m3n g3n vss vss sg13_lv_nmos w=3.4u l=45u
 
 * follower bypass
 * Each level-shift follower forms a second pole inside its diode loop, which rang at
@@ -70,8 +87,8 @@ xcdn d7n g3n cap_cmim w=20u l=20u
 
 * I2 sink line
 * The M7 sinks copy I2 from vb2 rather than from vbn, so that K = 1 at code 8 does not
-* rest on vbn units matching the DAC's I2. Four stacked copies give I2/4 to save power.
-* The long lower devices here and in the M7 sinks set K directly, so they carry the area.
+* rest on vbn units matching the DAC's I2. Four stacked copies give I2/4, which the M7
+* sinks copy 1:1. The long lower devices here and in the M7 sinks set K directly.
 xr2a r2a vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 xr2b r2b vb2 r2a vdd sg13_lv_pmos w=4u l=10u
 xr2c r2c vb2 r2b vdd sg13_lv_pmos w=4u l=10u
