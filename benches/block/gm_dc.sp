@@ -107,9 +107,11 @@ alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = $&vdd_level
-dc vdiff 49m 51m 1m
+* The sweep starts at zero because an operating point taken at 50 mV failed at ss_cold
+* and fell back to a transient one in the wrong state.
+dc vdiff 0 51m 1m
 let iod = i(voutp) - i(voutn)
-let gm50 = (iod[2] - iod[0]) / 2m * 1e9
+let gm50 = (iod[51] - iod[49]) / 2m * 1e9
 let gm_lin_pct = gm50 / gm8_ns * 100
 echo "gm_lin_pct = $&gm_lin_pct"
 destroy all

@@ -1,24 +1,57 @@
 # DC gain over mismatch
 
-The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma over mismatch (20 samples at tt). Because the DC gain is G1/G4, it rests on how well two separate cells match, and the first mismatch run showed a sigma of 3.19 dB.
+The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma over mismatch (20 samples at tt). Because the DC gain is G1/G4, it rests on how well two separate cells match, and the first mismatch run showed a sigma of 3.19 dB. It now passes at -0.70 dB with a sigma of 0.22 dB.
 
 ## Attempts
 
-| # | Change | Sigma of DC gain | Mean ± 3 sigma |
+| # | Commit | Change | Sigma of DC gain | Mean ± 3 sigma |
+|---|---|---|---|---|
+| 0 | | first filter, degeneration gate on `vcm` | 3.19 dB | ±9.6 dB |
+| 1 | | degeneration gate from a replica of the input device | 1.07 dB | ±3.3 dB |
+| 2 | 3349672 | M7 sink reference enlarged (w=0.5u l=10u to w=2u l=40u, sinks to w=8u l=40u) | 0.42 dB | -1.38 dB |
+| 3 | | M2/M3 lower devices, M6/M7 and the I1/I2 copies at four times the area | 0.39 dB | -1.30 dB |
+| 4 | c362b7e | M7 at I2/4 as four followers in series, sinks 1:1 with their reference at 80 µm², M2/M3 lower devices at 153 µm² | 0.29 dB | -0.90 dB |
+| 5 | 5d51e48 | M7 sinks and their reference lengthened to 320 µm² (w=4u l=80u) | 0.22 dB | -0.70 dB |
+
+Each figure is from `signoff sim signoff/mahogany.toml ac --corner tt` with its 20 mismatch samples. Attempt 3 bought little and broke other things (K(0) fell to 0.04, the loop's smallest VDS at ff_hot fell to 94 mV and the common-mode step at ss_cold overshot by 29%), so it was reverted.
+
+The first cause was the input degeneration. Its gate sat on `vcm`, so its conductance, and Gm with it, changed exponentially with the input common mode relative to `vcm`. A scaled copy of the input device now hangs from the degeneration midpoint and biases the gate at the input common mode. The second cause was the M7 sink line, because M6 carries I1 + I2 less the M7 sink and any error between the I2 copy and the sink goes straight into K.
+
+## Matching budget of one cell
+
+The table gives each group's share of the sigma of one cell's Gm at code 8. The threshold sigma follows Pelgrom (3.9 mV·µm for NMOS and 2.2 mV·µm for PMOS over the square root of the gate area), and the sensitivity comes from weak-inversion relations with nVT of about 35 mV and 1+D of about 1.9. Errors common to both sides of a cell count once, and errors of one side count at 1/√2 because Gm is the average of the two sides. The "halving" columns give what four times the area of the group costs per cell, with its gate capacitance at the oxide capacitance of 15.4 fF/µm² (tox 2.24 nm), which is an upper bound in weak inversion.
+
+| Group | Gate area a device (µm²) | Sigma of VT (mV) | How it reaches Gm | Share of Gm sigma | Added area to halve (µm²) | Added gate capacitance (pF) |
+|---|---|---|---|---|---|---|
+| xrepsink | 10 | 1.23 | replica current, so degeneration conductance (3.5%), times D/(1+D) | 1.6% | 30 | 0.5 |
+| xrep | 12 | 0.64 | degeneration gate (1.8%), times D/(1+D) | 0.86% | 36 | 0.6 |
+| M2/M3 lower devices | 153 | 0.32 | K, one device each of four | 0.87% | 1840 | 28, on g2p and g3p |
+| M6, M7 (four in series) | 40, 4 × 40 | 0.35, 0.17 | K | 0.79% | 1200 | 18 |
+| I1 copies xi1p/n | 40 | 0.35 | K through I1 | 0.71% | 240 | 3.7, on `vb1` in every cell |
+| sink reference xrdb, I2/4 line xr2a-d | 320, 4 × 40 | 0.22, 0.17 | K, common to both sides, 1.25 times | 0.76%, 0.63% | 1440 | 22 |
+| M7 sinks xs7pb/nb | 320 | 0.22 | K, 1.25 times | 0.54% | 1920 | 30, on `vn2` |
+| tails | 90 + 12.5 | 0.23, 0.62 | Ib, times 1/(1+D) | 0.23% | 615 | 9.5 |
+| degeneration halves | 90 | 0.23 | series conductance, times D/(1+D) | 0.22% | 540 | 8.3 |
+| I2 copies (four in series) | 4 × 40 | 0.17 | M6 current at a quarter of its weight | 0.09% | | |
+| input pair, followers M4/M5, their sinks, CMFB | | | offset, or inside a loop | about 0 | | |
+
+The sum is 2.6% for one cell, or 0.31 dB for G1/G4, against 0.22 dB measured at 5d51e48. The budget overstates every term a little because the devices near moderate inversion have less gm per current than the weak-inversion value. The ranking is what matters: the replica pair carries half the variance and costs almost nothing to halve, while every loop device costs tens of picofarads on a node inside a diode loop or on a line shared by four cells.
+
+An M7 sink's error counts 1.25 times because it is also the M7 current itself, while only a quarter of its weight lands in M6. With M7 at I2/4, the error between the I2/4 copy and the sink is four times smaller against I1 than with full copies, which is most of what attempt 4 gained.
+
+## Replica at four times the area
+
+We tried the replica pair at four times the area on `gm_dc` without adopting it (cell of 5d51e48 with the change, tt, ss_cold and ff_hot):
+
+| Replica pair | Gm at code 8, tt (nS) | Gm at code 8, ss_cold (nS) | Smallest branch at code 0, ss_cold (nA) |
 |---|---|---|---|
-| 0 | first filter, degeneration gate on `vcm` | 3.19 dB | ±9.6 dB |
-| 1 | degeneration gate from a replica of the input device | 1.07 dB | ±3.3 dB |
-| 2 | M7 sink reference enlarged (w=0.5u l=10u to w=2u l=40u, sinks to w=8u l=40u) | 0.42 dB | -1.38 dB |
-| 3 | M2/M3 lower devices, M6/M7 and the I1/I2 copies at four times the area | 0.39 dB | -1.30 dB |
+| as now (w=1.2u and w=1u, l=10u) | 455 | 419 | 2.04 |
+| 2 × 2 arrays of the present devices | 434 | 397 | 1.18 (half a unit a string) |
+| four in series of w=4.8u and w=4u, l=10u | 538 | 537 | 1.94 |
+| the same with degeneration halves at w=6u | 443 | 458 | 1.94 |
 
-Each figure is from `signoff sim signoff/mahogany.toml ac --corner tt` with its 20 mismatch samples.
+The 2 × 2 array keeps Gm but splits the replica current into two strings of half a unit, which break the branch floor. The wide series stack keeps W/L but moves the replica's VSG, so Gm rises by 18% at tt and by 28% at ss_cold, and its spread over corners reverses sign. Recentring the degeneration (w=6u) brings tt back, but ss_cold then sits 3% above tt, and the code-0 branch at ss_cold falls under the floor. The series stack needs its own recentring of the degeneration, the capacitors and the tail before it can replace the present pair, and it would take the DC gain sigma to about 0.17 dB by the budget.
 
-The first cause was the input degeneration. Its gate sat on `vcm`, so its conductance, and Gm with it, changed exponentially with the input common mode relative to `vcm`. A mismatch sample whose CMFB left the output common mode 46 mV low gave gm4 a Gm far from gm1's. A scaled copy of the input device now hangs from the degeneration midpoint and biases the gate at the input common mode, which cut the sensitivity of Gm to the input common mode from a factor of 2.6 to ±1.4% over ±50 mV.
+## Offset and THD over mismatch
 
-The second cause was the M7 sink line. M6 carries I1 + I2 less the M7 sink, so any error between the I2 copy and the sink goes straight into K. The line's lower device was 5 µm², and it now has 80 µm².
-
-The third attempt bought little and broke other things. K(0) fell to 0.04, the loop's smallest VDS at ff_hot fell to 94 mV, and the common-mode step at ss_cold overshot by 29%. It was reverted.
-
-## Where it stands
-
-The row is still missed at -1.38 dB. What is left comes from several devices of similar weight (M2/M3, M6/M7, the I1 and I2 copies and the sinks, each about 1 to 1.6% of K), so the next step is a matching budget per device with the capacitance and headroom it costs, not a blanket increase in area.
+The THD over 10 mismatch samples follows the output offset of the same sample. At c362b7e, offset sigma was 7.2 mV and the worst sample (11.3 mV of offset) gave -39.9 dB, which missed the row `thd_mismatch`. Lengthening the M7 sinks and their reference (attempt 5) brought offset sigma to 6.0 mV and the worst THD sample to -41.7 dB, against -40.8 dB at 3349672. Both figures are from `signoff sim` of `thd` and `offset` at tt with their samples. The offset stretch row (5 mV) is still missed.

@@ -20,6 +20,13 @@ A plain NMOS diode at these currents has 11 to 68 mV across it at ff_hot, agains
 - The NMOS mirror of the beta multiplier sits under identical cascodes with their gates on `vbp`, which keeps its two drains within a few millivolts.
 - The M7 sinks copy I2 from `vb2` through a local line instead of from `vbn`, because 8.75 `vbn` units at the DAC's drain voltage carry about 25% more than at D7.
 
+## Headroom at ff_hot in the loop
+
+Two later changes of the `gm` cell hit the same limit, and both figures are from `gm_dc` at ff_hot.
+
+- Doubling the W/L of the M2 and M3 lower devices (to push M2 toward weak inversion) put the gate of M3 at 18 mV at code 0 and the drain of M2 at 70 mV, against the 124 mV row `loop_headroom`. The cell now takes W/L 0.076 instead of 0.1, with the followers M4 and M5 lengthened to l=40u and l=80u so that their larger VGS lifts d2p and d7p (130 mV at c362b7e).
+- Widening the M7 sink reference and the sinks to four times their width (w=40u and w=8u, l=40u, four fingers) took the reference drain `dr` to 120 mV and K(8) to 0.94, because the wider diode needs less VGS than the long NMOS threshold allows at ff_hot. The same area taken by length (w=4u l=80u) keeps `dr` at 130 mV (5d51e48).
+
 ## Still open
 
-The DAC's unit sinks sit at about 0.8 V of drain and the bias reference at about 0.6 V, so the DAC currents are about 18% above the plan at tt (`dac_codes`, I1 = 41.4 nA at code 8). Gm follows I1 and the capacitors were sized from the simulated Gm, so the cutoff is right, but the power at code 15 is 2.38 µW at tt against the 2.5 µW limit (`power` bench). Cascoding the DAC units would remove most of it.
+The DAC's unit sinks sit at about 0.8 V of drain and the bias reference at about 0.6 V, so the DAC currents are about 18% above the plan at tt (`dac_codes`, I1 = 43.6 nA at code 8 at 5d51e48). Gm follows I1 and the capacitors were sized from the simulated Gm, so the cutoff is right, but every DAC-fed branch draws that much more power. Cascoding the DAC units would remove most of it.
