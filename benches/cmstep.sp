@@ -31,6 +31,8 @@ foreach code_value 0 15
   alterparam code = $code_value
   reset
   tran 2u 4m 0 2u
+  let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+  echo "branch_ratio = $&branch_ratio"
   let n1_cm = (v(xdut.n1p)+v(xdut.n1n))/2
   let out_cm = (v(outp)+v(outn))/2
   meas tran n1_start find n1_cm at=0.49m

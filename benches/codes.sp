@@ -34,6 +34,8 @@ while code_index < 16
   op
   let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
   echo "iref_na = $&iref_na"
+  let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+  echo "branch_ratio = $&branch_ratio"
   ac dec 50 1 100k
   let mag = db(v(outp)-v(outn))
   meas ac dc_level find mag at=1

@@ -32,6 +32,8 @@ foreach celsius -40 -15 0 27 50 85
   op
   let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
   echo "iref_na = $&iref_na"
+  let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+  echo "branch_ratio = $&branch_ratio"
   ac dec 50 1 100k
   let mag = db(v(outp)-v(outn))
   meas ac dc_level find mag at=1

@@ -31,6 +31,8 @@ rcode0 code0_src code0 1k
 op
 let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
 echo "iref_na = $&iref_na"
+let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+echo "branch_ratio = $&branch_ratio"
 noise v(outp,outn) vdiff dec 20 5 500
 setplot noise2
 let noise_uvrms = inoise_total*1e6

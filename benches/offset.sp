@@ -29,6 +29,8 @@ rcode0 code0_src code0 1k
 op
 let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
 echo "iref_na = $&iref_na"
+let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+echo "branch_ratio = $&branch_ratio"
 let vos_mv = 1000*(v(outp)-v(outn))
 echo "vos_mv = $&vos_mv"
 .endc

@@ -4,18 +4,21 @@
 
 * Core resistor
 * About 2 MOhm of rppd as twelve series bars of w=0.5u, so no single bar is longer than 350 um.
-xr1  vdd  r1   vss rppd w=0.5u l=337u b=0
-xr2  r1   r2   vss rppd w=0.5u l=337u b=0
-xr3  r2   r3   vss rppd w=0.5u l=337u b=0
-xr4  r3   r4   vss rppd w=0.5u l=337u b=0
-xr5  r4   r5   vss rppd w=0.5u l=337u b=0
-xr6  r5   r6   vss rppd w=0.5u l=337u b=0
-xr7  r6   r7   vss rppd w=0.5u l=337u b=0
-xr8  r7   r8   vss rppd w=0.5u l=337u b=0
-xr9  r8   r9   vss rppd w=0.5u l=337u b=0
-xr10 r9   r10  vss rppd w=0.5u l=337u b=0
-xr11 r10  r11  vss rppd w=0.5u l=337u b=0
-xr12 r11  rs   vss rppd w=0.5u l=337u b=0
+* The bars sit over an n-well on vdd, because the string spans only vdd to vdd - 0.3 V. Over
+* the substrate the body-to-bulk voltage left the model's range (vmax warnings), and the
+* filter's .op and slow supply ramps failed on the string's nodes.
+xr1  vdd  r1   vdd rppd w=0.5u l=337u b=0
+xr2  r1   r2   vdd rppd w=0.5u l=337u b=0
+xr3  r2   r3   vdd rppd w=0.5u l=337u b=0
+xr4  r3   r4   vdd rppd w=0.5u l=337u b=0
+xr5  r4   r5   vdd rppd w=0.5u l=337u b=0
+xr6  r5   r6   vdd rppd w=0.5u l=337u b=0
+xr7  r6   r7   vdd rppd w=0.5u l=337u b=0
+xr8  r7   r8   vdd rppd w=0.5u l=337u b=0
+xr9  r8   r9   vdd rppd w=0.5u l=337u b=0
+xr10 r9   r10  vdd rppd w=0.5u l=337u b=0
+xr11 r10  r11  vdd rppd w=0.5u l=337u b=0
+xr12 r11  rs   vdd rppd w=0.5u l=337u b=0
 
 * PMOS pair, ratio 8
 * Eight and sixty-four fingers of the unit (w=1u l=10u), so a unit PMOS on vbp carries Iref/8.
@@ -43,10 +46,13 @@ xsink vbn vbn vss vss sg13_lv_nmos w=1u l=80u
 
 * Start-up
 * xsense pulls start high once the core runs, against the VGS=0 leakage of xclear, and xinject
-* then sits at VSG near zero. With the core off, xclear holds start low and xinject feeds vbn.
+* then sits at VSG near zero. With the core off, xclear holds start low and xinject feeds fold.
+* Injecting into fold, the diode side, lets vbn follow through xlevel. Injecting into vbn
+* overdrove the NMOS pair during slow supply ramps near 0.5 V, fold fell below ground and
+* the transient stopped.
 xsense start vbp vdd vdd sg13_lv_pmos w=1u l=10u
 xclear start vss vss vss sg13_lv_nmos w=0.15u l=10u
-xinject vbn start vdd vdd sg13_lv_pmos w=0.15u l=10u
+xinject fold start vdd vdd sg13_lv_pmos w=0.15u l=10u
 * Holds start low while vdd ramps, against the coupling through xsense and xinject.
 xhold start vss cap_cmim w=8u l=8u
 

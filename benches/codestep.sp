@@ -1,0 +1,40 @@
+mahogany-biquad code step bench, code 8 to 0 while running, 50 mV differential input
+.include $ROOT/design/biquad.sp
+
+xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
+vsup vdd 0 {vdd}
+
+* source and load
+vvcm vcm_src 0 0.35
+rvcm vcm_src vcm 10k
+vinp inp_src 0 0.375
+vinn inn_src 0 0.325
+rinp inp_src inp 10k
+rinn inn_src inn 10k
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* code pins, MSB falls at 1 ms with a 1 us edge
+vcode3 code3_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
+rcode3 code3_src code3 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+
+.save v(outp) v(outn)
+.control
+op
+let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
+echo "iref_na = $&iref_na"
+let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+echo "branch_ratio = $&branch_ratio"
+tran 10u 25m 0 10u
+let vd = v(outp)-v(outn)
+meas tran before find vd at=0.99m
+meas tran after find vd at=25m
+let glitch_mv = vecmax(abs(vd-after))*1000
+let shift_mv = (after-before)*1000
+echo "glitch_mv = $&glitch_mv"
+echo "shift_mv = $&shift_mv"
+.endc
+.end
