@@ -17,5 +17,9 @@ signoff:
 blocks:
 	for bench in gm_dc bias_op dac_codes; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+.PHONY: rules
+rules:
+	$(PYTHON) layout/rules.py build/gm/gm.gds gm
+
 clean:
 	rm -rf build spec

@@ -66,6 +66,7 @@ The project also needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python
 |---|---|
 | `make sim` | runs the `ac`, `thd` and `function` benches at tt and prints their figures |
 | `make test` | runs the pytest suite and then `signoff run signoff/mahogany.toml`, as CI does |
+| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of the drawn `gm` cell in `build/gm/gm.gds` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On the 8-core machine the whole `.ci/run` of commit 8ae9fb0 took 290 s, of which the specification rows took 190 s and the two planted faults 92 s.
 
@@ -77,5 +78,6 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. On the 8-c
 | `benches/` | plain ngspice decks, one a bench, and `measure.py` for the transient figures |
 | `benches/block/` | block benches of `gm`, `bias` and `dac` |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `tests/` | pytest for `measure.py`, its test inputs in `cases/`, and the planted faults in `faults/` |
+| `layout/` | `rules.py`, our own measurement of LU.b and the wide-metal spacing rules on a GDS cell |
+| `tests/` | pytest for `measure.py` and `rules.py`, their test inputs in `cases/`, and the planted faults in `faults/` |
 | `doc/` | the design review table and design notes |
