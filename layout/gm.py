@@ -21,7 +21,9 @@ PORTS = 'vdd vss inp inn outp outn vcm vbp vbn vb1 vb2'.split()
 
 # Rows run from the bottom up. A name listed n times is split into n equal parallel
 # pieces, so the counts below must divide the width (and be a multiple of ng).
-# Wells follow the bulk net: neighbouring PMOS pieces on one bulk share an n-well.
+# Dummy(name, l) is a piece the size of name's with every terminal on its bulk, and
+# l (um) shortens it. Wells follow the bulk net: neighbouring PMOS pieces on one bulk
+# share an n-well.
 Dummy = namedtuple('Dummy', 'like l', defaults=[None])
 
 PLAN = [
@@ -50,9 +52,9 @@ PLAN = [
     # CMFB pairs and tails
     ['xtas', 'xtar', Dummy('xsa'), 'xsa', 'xra', 'xrb', 'xsb', Dummy('xsb'), 'xtbr', 'xtbs'],
 
-    # input pair and degeneration, wells sp and sn
+    # input pair and degeneration in wells sp and sn, output loads, CMFB mirror
     [Dummy('xinp'), 'xinp', 'xdegp', 'xinn', 'xdegn', 'xdegn', 'xinn', 'xdegp', 'xinp', Dummy('xinp'),
-     'xrep'],
+     'xrep', 'xlp', 'xcp', 'xcn', 'xln', 'xmx', 'xmm'],
 
     # tail sources, I1 and I2 copies, I2 line
     [Dummy('xtailp'), 'xtailp', 'xtailn', 'xtailn', 'xtailp', 'xtailpf',
@@ -61,9 +63,6 @@ PLAN = [
     [Dummy('xtailn'), 'xtailn', 'xtailp', 'xtailp', 'xtailn', 'xtailnf',
      'xtailn', 'xtailp', 'xtailp', 'xtailn', Dummy('xtailn'),
      'xr2a', 'xr2b', 'xr2c', 'xr2d'],
-
-    # output loads, CMFB mirror
-    ['xlp', 'xcp', 'xcn', 'xln', 'xmx', 'xmm'],
 
     # M6/M7 in wells ap and an, clamps in the output wells
     [Dummy('xm6p'), 'xm6p', 'xm7p', 'xm7p', 'xm6p', Dummy('xm6p'), 'xclp'],
@@ -142,6 +141,13 @@ def is_mos(model):
     return model in ('sg13_lv_nmos', 'sg13_lv_pmos')
 
 
+def row_kind(row, devices):
+    models = {devices[entry.like if isinstance(entry, Dummy) else entry].model for entry in row}
+    if len(models) > 1 and not models <= {'sg13_lv_nmos'} and not models <= {'sg13_lv_pmos'}:
+        fail('a row mixes ' + ' and '.join(sorted(models)))
+    return models.pop()
+
+
 def pieces_of(devices):
     counts = {}
     for row in PLAN:
@@ -159,6 +165,8 @@ def pieces_of(devices):
     sizes = {}
     for name, count in counts.items():
         device = devices[name]
+        if not is_mos(device.model) and device.model != 'cap_cmim':
+            fail(f'{name}: no drawing for {device.model}')
         if not is_mos(device.model):
             if count != 1:
                 fail(f'{name}: capacitors are not split')
@@ -167,6 +175,10 @@ def pieces_of(devices):
         width = device.w / count
         if count % device.ng or abs(width - snap(width)) > 1e-9:
             fail(f'{name}: {count} pieces do not divide w={device.w}u ng={device.ng}')
+
+        # The PCell leaves a finger under 0.3 um without contacts unless it is on a 10 nm step.
+        if width < 0.15 or (width < 0.3 and abs(width - round(width, 2)) > 1e-9):
+            fail(f'{name}: pieces of w={width:g}u would be drawn without contacts')
         sizes[name] = (snap(width), device.l)
     return sizes
 
@@ -235,7 +247,7 @@ class Canvas:
 
 
 def draw_mos(canvas, piece, x, y):
-    """Places one single-finger MOS with its Activ at (x, y); returns its terminals and Activ box."""
+    """Places one single-finger MOS with its Activ at (x, y); returns terminals, Activ and pad top."""
     kind = 'nmos' if piece.model.endswith('nmos') else 'pmos'
     cell = canvas.pcell(kind, {'w': param(piece.w), 'l': param(piece.l), 'ng': 1})
     activ = canvas.shapes(cell, 'Activ')[0]
@@ -294,7 +306,7 @@ def draw_mos_row(canvas, pieces, x0, base):
         if pmos:
             canvas.box('NWell', left, base - 0.5, right, well_top)
         x = right + ISLAND_GAP
-    return terminals, top, x - ISLAND_GAP
+    return terminals, top
 
 
 def draw_cap_row(canvas, devices, names, x0, base):
@@ -326,7 +338,7 @@ def draw_cap_row(canvas, devices, names, x0, base):
             terminals.append((sx, snap(stack_y), net))
         top = max(top, my + device.l + 3.0)
         x = snap(x + device.w + 1.2 + 2.0)
-    return terminals, top, x - 2.0
+    return terminals, top
 
 
 # Routing
@@ -385,17 +397,15 @@ def main():
     spines = {net: snap(0.5 + TRACK * index) for index, net in enumerate(shared)}
     x0 = snap(0.5 + TRACK * len(shared) + 1.0)
 
-    base, right, trunk_ends = 0.5, x0, {}
+    base, trunk_ends = 0.5, {}
     for row in PLAN:
-        first = devices[row[0].like if isinstance(row[0], Dummy) else row[0]]
-        if is_mos(first.model):
+        if is_mos(row_kind(row, devices)):
             pieces = row_pieces(row, devices, sizes)
-            terminals, top, end = draw_mos_row(canvas, pieces, x0, base)
+            terminals, top = draw_mos_row(canvas, pieces, x0, base)
         else:
-            terminals, top, end = draw_cap_row(canvas, devices, row, x0, base)
+            terminals, top = draw_cap_row(canvas, devices, row, x0, base)
         last = route_row(canvas, terminals, top, spines, trunk_ends)
-        right = max(right, end)
-        base = snap(max(top + ROW_GAP, last + 0.5 + ROW_GAP))
+        base = snap(max(top + ROW_GAP, last + 0.8))
 
     # spines join each net's trunks
     for net, x in spines.items():
