@@ -128,3 +128,102 @@ A second reading of the plan found cases that the locked rows cannot see.
        (``ac.gain_signed`` at least 0.5), at every corner. The planted faults
        ``dac_code_pins_swapped`` and ``gm3_outputs_crossed`` are these two slips, and each
        fails its own row while every locked row still passes.
+
+Review of the first whole filter
+--------------------------------
+
+The landed filter was read as a designer would read it, with runs of its own benches at
+crossings of the specification's ranges. Each case below was seen in a simulation of that
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - No figure showed that the translinear diode loops are stable. They rang at 80 kHz
+       with 13 dB of Gm peaking during design, where the filter output is some 80 dB down,
+       so no filter row could see a relapse.
+     - major
+     - The block bench ``gm_step`` runs the cell alone from the real ``bias`` and ``dac``
+       with the loads of the gm3 position. It prints the overshoot of the output current
+       into outputs held at ``vcm`` for a 10 mV differential step, and of the output
+       common mode for a 10 mV step on ``vcm``, at codes 0 and 15.
+     - ``gm_stability`` in the analog configuration, on the extracted cell at five corners.
+   * - R2
+     - A failed ``.op`` passed silently. At ss, 1.32 V, -40 °C the filter's ``.op`` failed
+       gmin and source stepping, and ngspice's 10 µs transient fallback left the reference
+       at 616 nA and 71 nA in its two branches while ``ac`` still printed 676 Hz. At fs,
+       1.08 V, -40 °C the same gave 81 Hz and -9.3 dB, and the 1 ms supply ramp of
+       ``startup`` stopped with "Timestep too small" near 0.5 V of supply.
+     - critical
+     - The rppd string sits over an n-well on ``vdd``, because over the substrate its
+       body voltage left the model's range (the ``.op`` at ss, 1.32 V, -40 °C then
+       converges). The start-up current is injected into ``fold``, the diode side of the
+       reference, instead of ``vbn``, which stopped the overdrive during slow ramps. Where
+       stepping still fails, the operating point is taken 8 ms after a supply step
+       (``optran`` in the configuration). Every ``.op``-based bench prints the ratio of
+       the two branch currents.
+     - Rows ``reference_ac``, ``reference_codes``, ``reference_drift``, ``reference_thd``,
+       ``reference_noise``, ``reference_cmstep`` and ``reference_offset`` (0.8 to 1.25,
+       every corner); the crossing runs; ``codestep``. A code change with 10 µs pin edges
+       still stops at tt, see the note on the crossings.
+   * - R3
+     - ``gm_dc`` took 1.08 V to mean the slow resistor. At ff, 1.08 V, 85 °C it ran with
+       the wrong unit current and printed a loop headroom of 117 mV and an output
+       conductance of 0.56%.
+     - major
+     - The block benches take their bias from the real ``bias`` and ``dac``.
+     - ``loop_headroom`` and ``output_conductance`` at every corner and at the crossings.
+   * - R4
+     - At fs, 1.08 V, 85 °C with low passives the code-8 cutoff is 1.271 times typical,
+       2.3% inside the +30% bound.
+     - minor
+     - The note on the crossings says what sets it and gives the figure after the
+       changes for the branch floor and matching.
+     - The note on the crossings.
+   * - R5
+     - ``make sim`` ran ``ac`` with its mismatch samples, stopped on the missed
+       ``gain_mismatch`` and never ran ``thd`` or ``function``.
+     - major
+     - ``make sim`` runs its three benches in one call without the samples.
+     - The README's commands on a clean clone.
+
+Review of the plan for the drawn cell
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - ``gm_stability`` read on voltage would pass a ringing loop. In the gm2 position an
+       80 kHz ring with 70% overshoot in current shows as about 1% on the output voltage.
+     - major
+     - The differential step is read as output current into outputs held at ``vcm``. The
+       ``vcm`` step keeps the position's loads.
+     - ``gm_stability``.
+   * - P3
+     - Scaling the followers' current alone shrinks the tuning span, from a K15/K0 of 18.9
+       to 12.0, below the span the reach rows need.
+     - major
+     - Scaled copies of I1 and I2 keep the followers' W/L scaled with their current, and
+       the budget of each lever is worked in the note on the translinear gain.
+     - ``reach_low``, ``reach_high``, ``power``, ``branch_floor``, ``gm_stability``.
+   * - P5
+     - A patch to the layout script leaves the built GDS unchanged unless the fault
+       rebuilds it, and a swapped pair of fingers keeps every net, so nothing catches it.
+     - minor
+     - The layout fault leaves out the Via4 cut of the capacitor via stacks, and its
+       entry rebuilds the GDS with ``make gds``.
+     - ``faults`` check of the analog configuration (``gm_cap_via4_missing`` fails ``lvs``).
