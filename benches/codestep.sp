@@ -1,5 +1,6 @@
 mahogany-biquad code step bench, code 8 to 0 while running, 50 mV differential input
 .include $ROOT/design/biquad.sp
+.param edge=1u
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 {vdd}
@@ -14,8 +15,8 @@ rinn inn_src inn 10k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* code pins, MSB falls at 1 ms with a 1 us edge
-vcode3 code3_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
+* code pins, MSB falls at 1 ms
+vcode3 code3_src 0 pwl(0 {vdd} 1m {vdd} {1m + edge} 0)
 rcode3 code3_src code3 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
