@@ -46,13 +46,10 @@ xsink vbn vbn vss vss sg13_lv_nmos w=1u l=80u
 
 * Start-up
 * xsense pulls start high once the core runs, against the VGS=0 leakage of xclear, and xinject
-* then sits at VSG near zero. With the core off, xclear holds start low and xinject feeds fold.
-* Injecting into fold, the diode side, lets vbn follow through xlevel. Injecting into vbn
-* overdrove the NMOS pair during slow supply ramps near 0.5 V, fold fell below ground and
-* the transient stopped.
+* then sits at VSG near zero. With the core off, xclear holds start low and xinject feeds vbn.
 xsense start vbp vdd vdd sg13_lv_pmos w=1u l=10u
 xclear start vss vss vss sg13_lv_nmos w=0.15u l=10u
-xinject fold start vdd vdd sg13_lv_pmos w=0.15u l=10u
+xinject vbn start vdd vdd sg13_lv_pmos w=0.15u l=10u
 * Holds start low while vdd ramps, against the coupling through xsense and xinject.
 xhold start vss cap_cmim w=8u l=8u
 

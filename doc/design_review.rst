@@ -163,12 +163,11 @@ design.
        ``startup`` stopped with "Timestep too small" near 0.5 V of supply.
      - critical
      - The rppd string sits over an n-well on ``vdd``, because over the substrate its
-       body voltage left the model's range (the ``.op`` at ss, 1.32 V, -40 °C then
-       converges). The start-up current is injected into ``fold``, the diode side of the
-       reference, instead of ``vbn``, which stopped the overdrive during slow ramps. Where
-       stepping still fails, the operating point is taken 8 ms after a supply step
-       (``optran`` in the configuration). Every ``.op``-based bench prints the ratio of
-       the two branch currents.
+       body voltage left the model's range. The ``.op`` at ss, 1.32 V, -40 °C then
+       converges and the 1 ms ramp at fs, 1.08 V, -40 °C runs through. Where gmin and
+       source stepping still fail (fs, 1.08 V, -40 °C), the operating point is taken 8 ms
+       after a supply step (``optran`` in the configuration) instead of ngspice's 10 µs.
+       Every ``.op``-based bench prints the ratio of the two branch currents.
      - Rows ``reference_ac``, ``reference_codes``, ``reference_drift``, ``reference_thd``,
        ``reference_noise``, ``reference_cmstep`` and ``reference_offset`` (0.8 to 1.25,
        every corner); the crossing runs; ``codestep``. A code change with 10 µs pin edges
