@@ -48,7 +48,7 @@ xm7pb m7pb g3p m7pa ap sg13_lv_pmos w=2u l=20u
 xm7pc m7pc g3p m7pb ap sg13_lv_pmos w=2u l=20u
 xm7pd d7p g3p m7pc ap sg13_lv_pmos w=2u l=20u
 xs7p d7p vn2 s7p vss sg13_lv_nmos w=10u l=10u
-xs7pb s7p vn2 vss vss sg13_lv_nmos w=4u l=80u
+xs7pb s7p vn2 vss vss sg13_lv_nmos w=3u l=60u
 * l=80u keeps d7p above 4VT at ff_hot, where the wider M3 leaves g3p at about 30 mV
 xm5p vdd d7p g3p vss sg13_lv_nmos w=0.15u l=80u
 xs3p g3p vbn vss vss sg13_lv_nmos w=1u l=10u
@@ -71,7 +71,7 @@ xm7nb m7nb g3n m7na an sg13_lv_pmos w=2u l=20u
 xm7nc m7nc g3n m7nb an sg13_lv_pmos w=2u l=20u
 xm7nd d7n g3n m7nc an sg13_lv_pmos w=2u l=20u
 xs7n d7n vn2 s7n vss sg13_lv_nmos w=10u l=10u
-xs7nb s7n vn2 vss vss sg13_lv_nmos w=4u l=80u
+xs7nb s7n vn2 vss vss sg13_lv_nmos w=3u l=60u
 xm5n vdd d7n g3n vss sg13_lv_nmos w=0.15u l=80u
 xs3n g3n vbn vss vss sg13_lv_nmos w=1u l=10u
 xm3n outn g3n m3n vss sg13_lv_nmos w=16u l=2u
@@ -90,13 +90,14 @@ xcdn d7n g3n cap_cmim w=20u l=20u
 * rest on vbn units matching the DAC's I2. Four stacked copies give I2/4, which the M7
 * sinks copy 1:1. The long lower devices here and in the M7 sinks set K directly, and
 * a sink's error counts 1.25 times in K, so they are lengthened rather than widened.
-* Wider, at l=40u, they left dr under 4VT at ff_hot.
+* Wider, at l=40u, they left dr under 4VT at ff_hot. At w=4u l=80u the vn2 line
+* oscillated slowly at ss_hot (period about 5 ms, seen only in runs past 4 ms).
 xr2a r2a vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 xr2b r2b vb2 r2a vdd sg13_lv_pmos w=4u l=10u
 xr2c r2c vb2 r2b vdd sg13_lv_pmos w=4u l=10u
 xr2d dr vb2 r2c vdd sg13_lv_pmos w=4u l=10u
 xrd dr vn2 mr vss sg13_lv_nmos w=10u l=10u
-xrdb mr vn2 vss vss sg13_lv_nmos w=4u l=80u
+xrdb mr vn2 vss vss sg13_lv_nmos w=3u l=60u
 xrf vdd dr vn2 vss sg13_lv_nmos w=0.15u l=40u
 xrs vn2 vbn vss vss sg13_lv_nmos w=1u l=10u
 
