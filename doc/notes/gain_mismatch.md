@@ -1,6 +1,6 @@
 # DC gain over mismatch
 
-The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma over mismatch (20 samples at tt). Because the DC gain is G1/G4, it rests on how well two separate cells match, and the first mismatch run showed a sigma of 3.19 dB. It now passes at -0.70 dB with a sigma of 0.22 dB.
+The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma over mismatch (20 samples at tt). Because the DC gain is G1/G4, it rests on how well two separate cells match, and the first mismatch run showed a sigma of 3.19 dB. It now passes at -0.75 dB with a sigma of 0.24 dB.
 
 ## Attempts
 
@@ -12,8 +12,9 @@ The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma
 | 3 | | M2/M3 lower devices, M6/M7 and the I1/I2 copies at four times the area | 0.39 dB | -1.30 dB |
 | 4 | c362b7e | M7 at I2/4 as four followers in series, sinks 1:1 with their reference at 80 µm², M2/M3 lower devices at 153 µm² | 0.29 dB | -0.90 dB |
 | 5 | 5d51e48 | M7 sinks and their reference lengthened to 320 µm² (w=4u l=80u) | 0.22 dB | -0.70 dB |
+| 6 | ec0a45e | the same at 180 µm² (w=3u l=60u) | 0.24 dB | -0.75 dB |
 
-Each figure is from `signoff sim signoff/mahogany.toml ac --corner tt` with its 20 mismatch samples. Attempt 3 bought little and broke other things (K(0) fell to 0.04, the loop's smallest VDS at ff_hot fell to 94 mV and the common-mode step at ss_cold overshot by 29%), so it was reverted.
+Each figure is from `signoff sim signoff/mahogany.toml ac --corner tt` with its 20 mismatch samples. Attempt 3 bought little and broke other things (K(0) fell to 0.04, the loop's smallest VDS at ff_hot fell to 94 mV and the common-mode step at ss_cold overshot by 29%), so it was reverted. Attempt 5 made the `vn2` line oscillate at ss_hot (see below), so attempt 6 stands.
 
 The first cause was the input degeneration. Its gate sat on `vcm`, so its conductance, and Gm with it, changed exponentially with the input common mode relative to `vcm`. A scaled copy of the input device now hangs from the degeneration midpoint and biases the gate at the input common mode. The second cause was the M7 sink line, because M6 carries I1 + I2 less the M7 sink and any error between the I2 copy and the sink goes straight into K.
 
@@ -28,14 +29,14 @@ The table gives each group's share of the sigma of one cell's Gm at code 8. The 
 | M2/M3 lower devices | 153 | 0.32 | K, one device each of four | 0.87% | 1840 | 28, on g2p and g3p |
 | M6, M7 (four in series) | 40, 4 × 40 | 0.35, 0.17 | K | 0.79% | 1200 | 18 |
 | I1 copies xi1p/n | 40 | 0.35 | K through I1 | 0.71% | 240 | 3.7, on `vb1` in every cell |
-| sink reference xrdb, I2/4 line xr2a-d | 320, 4 × 40 | 0.22, 0.17 | K, common to both sides, 1.25 times | 0.76%, 0.63% | 1440 | 22 |
-| M7 sinks xs7pb/nb | 320 | 0.22 | K, 1.25 times | 0.54% | 1920 | 30, on `vn2` |
+| sink reference xrdb, I2/4 line xr2a-d | 180, 4 × 40 | 0.29, 0.17 | K, common to both sides, 1.25 times | 1.0%, 0.63% | 1020 | 16 |
+| M7 sinks xs7pb/nb | 180 | 0.29 | K, 1.25 times | 0.72% | 1080 | 17, on `vn2` |
 | tails | 90 + 12.5 | 0.23, 0.62 | Ib, times 1/(1+D) | 0.23% | 615 | 9.5 |
 | degeneration halves | 90 | 0.23 | series conductance, times D/(1+D) | 0.22% | 540 | 8.3 |
 | I2 copies (four in series) | 4 × 40 | 0.17 | M6 current at a quarter of its weight | 0.09% | | |
 | input pair, followers M4/M5, their sinks, CMFB | | | offset, or inside a loop | about 0 | | |
 
-The sum is 2.6% for one cell, or 0.31 dB for G1/G4, against 0.22 dB measured at 5d51e48. The budget overstates every term a little because the devices near moderate inversion have less gm per current than the weak-inversion value. The ranking is what matters: the replica pair carries half the variance and costs almost nothing to halve, while every loop device costs tens of picofarads on a node inside a diode loop or on a line shared by four cells.
+The sum is 2.7% for one cell, or 0.33 dB for G1/G4, against 0.24 dB measured at ec0a45e. The budget overstates every term a little because the devices near moderate inversion have less gm per current than the weak-inversion value. The ranking is what matters: the replica pair carries half the variance and costs almost nothing to halve, while every loop device costs tens of picofarads on a node inside a diode loop or on a line shared by four cells.
 
 An M7 sink's error counts 1.25 times because it is also the M7 current itself, while only a quarter of its weight lands in M6. With M7 at I2/4, the error between the I2/4 copy and the sink is four times smaller against I1 than with full copies, which is most of what attempt 4 gained.
 
@@ -50,8 +51,16 @@ We tried the replica pair at four times the area on `gm_dc` without adopting it 
 | four in series of w=4.8u and w=4u, l=10u | 538 | 537 | 1.94 |
 | the same with degeneration halves at w=6u | 443 | 458 | 1.94 |
 
-The 2 × 2 array keeps Gm but splits the replica current into two strings of half a unit, which break the branch floor. The wide series stack keeps W/L but moves the replica's VSG, so Gm rises by 18% at tt and by 28% at ss_cold, and its spread over corners reverses sign. Recentring the degeneration (w=6u) brings tt back, but ss_cold then sits 3% above tt, and the code-0 branch at ss_cold falls under the floor. The series stack needs its own recentring of the degeneration, the capacitors and the tail before it can replace the present pair, and it would take the DC gain sigma to about 0.17 dB by the budget.
+The 2 × 2 array keeps Gm but splits the replica current into two strings of half a unit, which break the branch floor. The wide series stack keeps W/L but moves the replica's VSG, so Gm rises by 18% at tt and by 28% at ss_cold, and its spread over corners reverses sign. Recentring the degeneration (w=6u) brings tt back, but ss_cold then sits 3% above tt, and the code-0 branch at ss_cold falls under the floor. The series stack needs its own recentring of the degeneration, the capacitors and the tail before it can replace the present pair, and it would take the DC gain sigma to about 0.19 dB by the budget.
 
 ## Offset and THD over mismatch
 
-The THD over 10 mismatch samples follows the output offset of the same sample. At c362b7e, offset sigma was 7.2 mV and the worst sample (11.3 mV of offset) gave -39.9 dB, which missed the row `thd_mismatch`. Lengthening the M7 sinks and their reference (attempt 5) brought offset sigma to 6.0 mV and the worst THD sample to -41.7 dB, against -40.8 dB at 3349672. Both figures are from `signoff sim` of `thd` and `offset` at tt with their samples. The offset stretch row (5 mV) is still missed.
+The THD over 10 mismatch samples follows the output offset of the same sample. At c362b7e, offset sigma was 7.2 mV and the worst sample (11.3 mV of offset) gave -39.9 dB, which missed the row `thd_mismatch`. Lengthening the M7 sinks and their reference brought offset sigma to 6.0 mV and the worst THD sample to -41.7 dB at 5d51e48, and the worst THD sample to -41.2 dB at ec0a45e, against -40.8 dB at 3349672. The figures are from `signoff sim` of `thd` and `offset` at tt with their samples. The offset stretch row (5 mV) is still missed.
+
+Two-series copies of I1 (w=8u l=10u) in the cells cut offset sigma to 4.95 mV, but their body effect took K(8) to 0.91 to 0.94. With the DAC's I1 diode built the same way, K(8) came back to 0.98 to 0.99, offset sigma was 5.36 mV, and the DC gain sigma rose to 0.38 dB on that draw, so the change was dropped. Twenty samples move by a few hundredths of a decibel whenever devices are added, because the draws are assigned to a different set of instances.
+
+## Slow oscillation of the sink line
+
+With the M7 sinks and their reference at w=4u l=80u (5d51e48), the `cmstep` bench at ss_hot still passed its rows (13.9% overshoot, 7.6% tracking error), because it stops at 4 ms. The same deck run for 12 ms showed `vn2` in gm1 swinging by ±5 mV with a period of about 5 ms and a growing amplitude at code 0, and 38% overshoot at code 15. At w=2.83u l=56.6u and at w=3u l=60u the 12 ms run settles to 0.35% and stays there, and so does the cell of c362b7e (sinks at w=2u l=40u). We have not isolated the loop yet. The period points at the common-mode loops of the filter rather than the sink line's own diode loop, which sits near tens of kilohertz. Until it is understood, any change of the devices on `vn2` should be checked with a 12 ms run of `cmstep` at ss_hot.
+
+At w=2.83u l=56.6u the `.op` of `cmstep` at ss_cold failed gmin and source stepping and fell back to a transient operating point, and the transient then started 100 mV away from its final common mode, which printed 990% overshoot. The present size converges at every corner.

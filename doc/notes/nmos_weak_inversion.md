@@ -25,7 +25,7 @@ A plain NMOS diode at these currents has 11 to 68 mV across it at ff_hot, agains
 Two later changes of the `gm` cell hit the same limit, and both figures are from `gm_dc` at ff_hot.
 
 - Doubling the W/L of the M2 and M3 lower devices (to push M2 toward weak inversion) put the gate of M3 at 18 mV at code 0 and the drain of M2 at 70 mV, against the 124 mV row `loop_headroom`. The cell now takes W/L 0.076 instead of 0.1, with the followers M4 and M5 lengthened to l=40u and l=80u so that their larger VGS lifts d2p and d7p (130 mV at c362b7e).
-- Widening the M7 sink reference and the sinks to four times their width (w=40u and w=8u, l=40u, four fingers) took the reference drain `dr` to 120 mV and K(8) to 0.94, because the wider diode needs less VGS than the long NMOS threshold allows at ff_hot. The same area taken by length (w=4u l=80u) keeps `dr` at 130 mV (5d51e48).
+- Widening the M7 sink reference and the sinks to four times their width (w=40u and w=8u, l=40u, four fingers) took the reference drain `dr` to 120 mV and K(8) to 0.94, because the wider diode needs less VGS than the long NMOS threshold allows at ff_hot. Taking the area by length instead keeps `dr` above 124 mV (130 mV with w=3u l=60u at ec0a45e). The longest version, w=4u l=80u, made the sink line oscillate slowly at ss_hot (see the note on DC gain over mismatch).
 
 ## Still open
 

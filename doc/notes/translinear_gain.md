@@ -8,15 +8,15 @@ The PMOS followers (W/L = 0.1 for M6) are chosen so that their own moderate inve
 
 ## Measured K
 
-K(0) and K(15) below are the cell's Gm at that code divided by its Gm at code 8, from the block testbench `gm_dc` (outputs held at `vcm`, ±1 mV differential input), run with `signoff sim` at each corner at commit 5d51e48. The cell is biased by the real `bias` and `dac` cells, so the Gm column holds the spread of the reference resistor and of the DAC. K(8) is the DC output current of M3 divided by the current of M2 at code 8.
+K(0) and K(15) below are the cell's Gm at that code divided by its Gm at code 8, from the block testbench `gm_dc` (outputs held at `vcm`, ±1 mV differential input), run with `signoff sim` at each corner at commit ec0a45e. The cell is biased by the real `bias` and `dac` cells, so the Gm column holds the spread of the reference resistor and of the DAC. K(8) is the DC output current of M3 divided by the current of M2 at code 8.
 
 | Corner | Gm at code 8 (nS) | K(0) | K(8), DC | K(15) | Smallest branch at code 0 (nA) | Loop's smallest VDS (mV) |
 |---|---|---|---|---|---|---|
-| tt | 455 | 0.106 | 0.990 | 1.74 | 2.94 | 326 |
-| ss_cold | 417 | 0.106 | 0.981 | 1.80 | 2.04 | 350 |
-| ss_hot | 422 | 0.119 | 0.966 | 1.69 | 2.95 | 316 |
-| ff_cold | 463 | 0.094 | 1.000 | 1.81 | 2.35 | 331 |
-| ff_hot | 489 | 0.091 | 0.983 | 1.68 | 2.14 | 130 |
+| tt | 456 | 0.106 | 0.992 | 1.74 | 2.94 | 326 |
+| ss_cold | 418 | 0.106 | 0.983 | 1.80 | 2.04 | 350 |
+| ss_hot | 423 | 0.120 | 0.968 | 1.69 | 2.95 | 316 |
+| ff_cold | 464 | 0.094 | 1.002 | 1.81 | 2.35 | 331 |
+| ff_hot | 490 | 0.092 | 0.985 | 1.68 | 2.15 | 130 |
 
 K(8) lies between 0.97 and 1.00. The shortfall comes mostly from M7, whose drain sits only 0.1 to 0.2 V below its source, and from the different drain voltages of M2 and M3.
 
@@ -57,21 +57,23 @@ The followers carried I1 + I2 on each side of every cell, 42% of the filter's cu
 | follower sinks, replica sink, CMFB tails | 35 |
 | total (`gm_dc`, `idd_na`) | 445, against 455 at 3349672 |
 
-The power row (`power`, tt, code 15) measured 2.38 µW at 3349672 and 2.34 µW at 5d51e48, which leaves 6.4% of margin with the floor paid for.
+The split is from the operating point of `gm_dc` at code 15 and tt at 5d51e48, whose currents equal those of ec0a45e.
+
+The power row (`power`, tt, code 15) measured 2.38 µW at 3349672 and 2.35 µW at ec0a45e, which leaves 6.2% of margin with the floor paid for.
 
 ## Tuning span
 
-All four cells share the code, so the cutoff follows Gm(code) of one cell. The capacitors were recentred for about 830 Hz at code 8 at tt. The `codes` bench on the whole filter gives these end points at 5d51e48:
+All four cells share the code, so the cutoff follows Gm(code) of one cell. The capacitors were recentred for about 830 Hz at code 8 at tt. The `codes` bench on the whole filter gives these end points at ec0a45e:
 
 | Corner | Code 0 (Hz) | Code 15 (Hz) | Required |
 |---|---|---|---|
-| tt | 88 | 1477 | |
-| ss_cold | 73 | 1265 | |
-| ss_hot | 83 | 1209 | code 15 at or above 1 kHz |
-| ff_cold | 88 | 1729 | |
-| ff_hot | 92 | 1712 | code 0 at or below 100 Hz |
+| tt | 88 | 1479 | |
+| ss_cold | 73 | 1268 | |
+| ss_hot | 84 | 1212 | code 15 at or above 1 kHz |
+| ff_cold | 88 | 1731 | |
+| ff_hot | 93 | 1715 | code 0 at or below 100 Hz |
 
-Code 0 keeps 8% of margin at ff_hot and code 15 keeps 21% at ss_hot. The low end is the tighter one because the larger c0 and Ib spent most of the span that the code-0 branch could buy, and that margin is what a further raise of the floor would cost.
+Code 0 keeps 7% of margin at ff_hot and code 15 keeps 21% at ss_hot. The low end is the tighter one because the larger c0 and Ib spent most of the span that the code-0 branch could buy, and that margin is what a further raise of the floor would cost.
 
 The W/L of M6 and M7 acts as a knob on the effective exponent, because it sets how far the followers are driven into moderate inversion. Two other sizes were run at tt on an earlier version of the cell, with everything else unchanged:
 
