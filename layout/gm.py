@@ -57,16 +57,17 @@ PLAN = [
      'xrep', 'xlp', 'xcp', 'xcn', 'xln', 'xmx', 'xmm'],
 
     # tail sources, I1 and I2 copies, I2 line
-    [Dummy('xtailp'), 'xtailp', 'xtailn', 'xtailn', 'xtailp', 'xtailpf',
-     'xtailp', 'xtailn', 'xtailn', 'xtailp', Dummy('xtailp'),
-     Dummy('xi1p'), 'xi1p', 'xi2p', 'xi2n', 'xi1n', Dummy('xi1n')],
-    [Dummy('xtailn'), 'xtailn', 'xtailp', 'xtailp', 'xtailn', 'xtailnf',
-     'xtailn', 'xtailp', 'xtailp', 'xtailn', Dummy('xtailn'),
+    [Dummy('xtailp'), 'xtailp', 'xtailn', 'xtailp', 'xtailn', 'xtailp', 'xtailpf',
+     'xtailn', 'xtailp', 'xtailn', 'xtailp', Dummy('xtailp'),
+     Dummy('xi1p'), 'xi1p', 'xi2p', 'xi2pb', 'xi2pc', 'xi2pd',
+     'xi2nd', 'xi2nc', 'xi2nb', 'xi2n', 'xi1n', Dummy('xi1n')],
+    [Dummy('xtailn'), 'xtailn', 'xtailp', 'xtailn', 'xtailp', 'xtailn', 'xtailnf',
+     'xtailp', 'xtailn', 'xtailp', 'xtailn', Dummy('xtailn'),
      'xr2a', 'xr2b', 'xr2c', 'xr2d'],
 
     # M6/M7 in wells ap and an, clamps in the output wells
-    [Dummy('xm6p'), 'xm6p', 'xm7p', 'xm7p', 'xm6p', Dummy('xm6p'), 'xclp'],
-    [Dummy('xm6n'), 'xm6n', 'xm7n', 'xm7n', 'xm6n', Dummy('xm6n'), 'xcln'],
+    [Dummy('xm6p'), 'xm6p', 'xm7p', 'xm7pb', 'xm7pc', 'xm7pd', 'xm6p', Dummy('xm6p'), 'xclp'],
+    [Dummy('xm6n'), 'xm6n', 'xm7n', 'xm7nb', 'xm7nc', 'xm7nd', 'xm6n', Dummy('xm6n'), 'xcln'],
 
     # capacitors
     ['xcbp', 'xcdp', 'xccp', 'xccn', 'xcdn', 'xcbn'],
