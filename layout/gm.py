@@ -31,16 +31,19 @@ PLAN = [
     [Dummy('xda1', 10), 'xda1', 'xda2', Dummy('xda2', 10)],
     [Dummy('xdb2', 10), 'xdb2', 'xdb1', Dummy('xdb1', 10)],
 
-    # M7 sink lower devices, cross-quad over two rows
-    [Dummy('xs7pb', 10), 'xs7pb', 'xs7nb', 'xs7nb', 'xs7pb', Dummy('xs7pb', 10)],
-    [Dummy('xs7nb', 10), 'xs7nb', 'xs7pb', 'xs7pb', 'xs7nb', Dummy('xs7nb', 10)],
+    # M7 sink lower devices and their reference, common centroid over two rows
+    # A mirror and its reference are cut into fingers of one width. With the reference
+    # whole and the sinks in 0.75 um fingers, the narrow-width shift of the fingers took
+    # the code-8 K of the extracted cell to 1.28.
+    [Dummy('xs7pb', 10), 'xs7pb', 'xs7nb', 'xrdb', 'xrdb', 'xs7nb', 'xs7pb', Dummy('xs7pb', 10)],
+    [Dummy('xs7nb', 10), 'xs7nb', 'xs7pb', 'xrdb', 'xrdb', 'xs7pb', 'xs7nb', Dummy('xs7nb', 10)],
 
-    # long followers, I2 line diode
-    ['xm5p', 'xrdb', 'xrf', 'xm5n'],
+    # long followers
+    ['xm5p', 'xrf', 'xm5n'],
 
-    # M7 sinks around the I2 line's upper diode
-    [Dummy('xs7p'), 'xs7p', 'xs7n', 'xs7n', 'xs7p', 'xrd', 'xs7p', 'xs7n', 'xs7n', 'xs7p', Dummy('xs7p'),
-     'xrs'],
+    # M7 sinks and the I2 line's upper diode
+    [Dummy('xs7p'), 'xs7p', 'xs7n', 'xrd', 'xrd', 'xs7n', 'xs7p',
+     'xs7p', 'xs7n', 'xrd', 'xrd', 'xs7n', 'xs7p', Dummy('xs7p'), 'xrs'],
 
     # M2/M3 lower devices
     [Dummy('xm2pb', 10), 'xm2pb', 'xm3pb', 'xm3nb', 'xm2nb', Dummy('xm2nb', 10)],
@@ -66,8 +69,8 @@ PLAN = [
      'xr2a', 'xr2b', 'xr2c', 'xr2d'],
 
     # M6/M7 in wells ap and an, clamps in the output wells
-    [Dummy('xm6p'), 'xm6p', 'xm7p', 'xm7pb', 'xm7pc', 'xm7pd', 'xm6p', Dummy('xm6p'), 'xclp'],
-    [Dummy('xm6n'), 'xm6n', 'xm7n', 'xm7nb', 'xm7nc', 'xm7nd', 'xm6n', Dummy('xm6n'), 'xcln'],
+    [Dummy('xm7p'), 'xm7p', 'xm7pb', 'xm6p', 'xm7pc', 'xm7pd', Dummy('xm7p'), 'xclp'],
+    [Dummy('xm7n'), 'xm7n', 'xm7nb', 'xm6n', 'xm7nc', 'xm7nd', Dummy('xm7n'), 'xcln'],
 
     # capacitors
     ['xcbp', 'xcdp', 'xccp', 'xccn', 'xcdn', 'xcbn'],
@@ -423,6 +426,13 @@ def main():
         else:
             x, y = trunk_ends[port][0]
             canvas.text('Metal3.text', port, x, y)
+
+    # Inner nets are labelled as well, because the extracted netlist names a net only by
+    # its label, and the block benches probe the loop's nets by their schematic names.
+    for net, ends in trunk_ends.items():
+        if net not in PORTS:
+            x, y = ends[0]
+            canvas.text('Metal3.text', net, x, y)
 
     GDS.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(GDS))

@@ -39,6 +39,84 @@ itest outn outp 0
 
 xgm vddcell 0 inp inn outp outn vcm vbp vbn vb1 vb2 gm
 
+* branch replicas
+* The drawn cell is extracted with renumbered devices, so a branch current is read from a
+* copy of its device outside the cell, with the gate on the cell's net and the other
+* terminals driven to the cell's voltages. Sizes follow design/gm.sp (tests/test_replicas.py).
+xq_m3pb d_m3pb xgm.g3p 0 0 sg13_lv_nmos w=3.4u l=45u
+ed_m3pb de_m3pb 0 xgm.m3p 0 1
+vq_m3pb de_m3pb d_m3pb 0
+xq_m3nb d_m3nb xgm.g3n 0 0 sg13_lv_nmos w=3.4u l=45u
+ed_m3nb de_m3nb 0 xgm.m3n 0 1
+vq_m3nb de_m3nb d_m3nb 0
+xq_m2pb d_m2pb xgm.g2p 0 0 sg13_lv_nmos w=3.4u l=45u
+ed_m2pb de_m2pb 0 xgm.m2p 0 1
+vq_m2pb de_m2pb d_m2pb 0
+xq_m2nb d_m2nb xgm.g2n 0 0 sg13_lv_nmos w=3.4u l=45u
+ed_m2nb de_m2nb 0 xgm.m2n 0 1
+vq_m2nb de_m2nb d_m2nb 0
+xq_m4p d_m4p xgm.d2p s_m4p 0 sg13_lv_nmos w=0.15u l=40u
+vq_m4p vdd d_m4p 0
+es_m4p s_m4p 0 xgm.g2p 0 1
+xq_m4n d_m4n xgm.d2n s_m4n 0 sg13_lv_nmos w=0.15u l=40u
+vq_m4n vdd d_m4n 0
+es_m4n s_m4n 0 xgm.g2n 0 1
+xq_m5p d_m5p xgm.d7p s_m5p 0 sg13_lv_nmos w=0.15u l=80u
+vq_m5p vdd d_m5p 0
+es_m5p s_m5p 0 xgm.g3p 0 1
+xq_m5n d_m5n xgm.d7n s_m5n 0 sg13_lv_nmos w=0.15u l=80u
+vq_m5n vdd d_m5n 0
+es_m5n s_m5n 0 xgm.g3n 0 1
+xq_m6p d_m6p xgm.g2p s_m6p s_m6p sg13_lv_pmos w=2u l=20u
+vq_m6p 0 d_m6p 0
+es_m6p s_m6p 0 xgm.ap 0 1
+xq_m6n d_m6n xgm.g2n s_m6n s_m6n sg13_lv_pmos w=2u l=20u
+vq_m6n 0 d_m6n 0
+es_m6n s_m6n 0 xgm.an 0 1
+xq_m7p d_m7p xgm.g3p s_m7p s_m7p sg13_lv_pmos w=2u l=20u
+ed_m7p de_m7p 0 xgm.m7pa 0 1
+vq_m7p de_m7p d_m7p 0
+es_m7p s_m7p 0 xgm.ap 0 1
+xq_m7n d_m7n xgm.g3n s_m7n s_m7n sg13_lv_pmos w=2u l=20u
+ed_m7n de_m7n 0 xgm.m7na 0 1
+vq_m7n de_m7n d_m7n 0
+es_m7n s_m7n 0 xgm.an 0 1
+xq_rd d_rd xgm.vn2 s_rd 0 sg13_lv_nmos w=10u l=10u
+ed_rd de_rd 0 xgm.dr 0 1
+vq_rd de_rd d_rd 0
+es_rd s_rd 0 xgm.mr 0 1
+xq_rf d_rf xgm.dr s_rf 0 sg13_lv_nmos w=0.15u l=40u
+vq_rf vdd d_rf 0
+es_rf s_rf 0 xgm.vn2 0 1
+xq_rep d_rep xgm.degate s_rep s_rep sg13_lv_pmos w=1.2u l=10u
+ed_rep de_rep 0 xgm.degate 0 1
+vq_rep de_rep d_rep 0
+es_rep s_rep 0 xgm.mid 0 1
+xq_lp d_lp xgm.cmg vdd vdd sg13_lv_pmos w=5u l=10u
+ed_lp de_lp 0 xgm.lp 0 1
+vq_lp de_lp d_lp 0
+xq_ln d_ln xgm.cmg vdd vdd sg13_lv_pmos w=5u l=10u
+ed_ln de_ln 0 xgm.ln 0 1
+vq_ln de_ln d_ln 0
+xq_mx d_mx xgm.cmx vdd vdd sg13_lv_pmos w=1u l=10u
+ed_mx de_mx 0 xgm.cmx 0 1
+vq_mx de_mx d_mx 0
+xq_mm d_mm xgm.cmx vdd vdd sg13_lv_pmos w=1u l=10u
+ed_mm de_mm 0 xgm.cmg 0 1
+vq_mm de_mm d_mm 0
+xq_tas d_tas vbn 0 0 sg13_lv_nmos w=1u l=10u
+ed_tas de_tas 0 xgm.tas 0 1
+vq_tas de_tas d_tas 0
+xq_tar d_tar vbn 0 0 sg13_lv_nmos w=1u l=10u
+ed_tar de_tar 0 xgm.tar 0 1
+vq_tar de_tar d_tar 0
+xq_tbs d_tbs vbn 0 0 sg13_lv_nmos w=1u l=10u
+ed_tbs de_tbs 0 xgm.tbs 0 1
+vq_tbs de_tbs d_tbs 0
+xq_tbr d_tbr vbn 0 0 sg13_lv_nmos w=1u l=10u
+ed_tbr de_tbr 0 xgm.tbr 0 1
+vq_tbr de_tbr d_tbr 0
+
 .option reltol=1e-4 method=gear gmin=1e-15 itl1=500 itl2=200
 .control
 set noaskquit
@@ -119,7 +197,7 @@ destroy all
 * output to input current ratio of the loop at code 8, which is 1 by construction
 * A unit on vbp carries an eighth of the reference, so iu_na follows the real bias cell.
 op
-let k8_dc = @n.xgm.xm3pb.nsg13_lv_nmos[ids] / @n.xgm.xm2pb.nsg13_lv_nmos[ids]
+let k8_dc = i(vq_m3pb) / i(vq_m2pb)
 let refv[0] = abs(@n.xbias.xpa.nsg13_lv_pmos[ids])
 let refv[1] = abs(@n.xbias.xnb.nsg13_lv_nmos[ids])
 echo "k8_dc = $&k8_dc"
@@ -139,31 +217,31 @@ op
 let cmv[0] = ((v(outp) + v(outn)) / 2 - 0.35) * 1000
 
 * smallest branch at code 0: outputs, loop devices and their followers, sinks, CMFB
-let ib = abs(@n.xgm.xm3pb.nsg13_lv_nmos[ids])
-let ib = min(ib, abs(@n.xgm.xm3nb.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm2pb.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm2nb.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm4p.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm4n.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm5p.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm5n.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm6p.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm6n.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm7p.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xm7n.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xrd.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xrf.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xrep.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xlp.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xln.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xtas.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xtar.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xtbs.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xtbr.nsg13_lv_nmos[ids]))
-let ib = min(ib, abs(@n.xgm.xmx.nsg13_lv_pmos[ids]))
-let ib = min(ib, abs(@n.xgm.xmm.nsg13_lv_pmos[ids]))
+let ib = abs(i(vq_m3pb))
+let ib = min(ib, abs(i(vq_m3nb)))
+let ib = min(ib, abs(i(vq_m2pb)))
+let ib = min(ib, abs(i(vq_m2nb)))
+let ib = min(ib, abs(i(vq_m4p)))
+let ib = min(ib, abs(i(vq_m4n)))
+let ib = min(ib, abs(i(vq_m5p)))
+let ib = min(ib, abs(i(vq_m5n)))
+let ib = min(ib, abs(i(vq_m6p)))
+let ib = min(ib, abs(i(vq_m6n)))
+let ib = min(ib, abs(i(vq_m7p)))
+let ib = min(ib, abs(i(vq_m7n)))
+let ib = min(ib, abs(i(vq_rd)))
+let ib = min(ib, abs(i(vq_rf)))
+let ib = min(ib, abs(i(vq_rep)))
+let ib = min(ib, abs(i(vq_lp)))
+let ib = min(ib, abs(i(vq_ln)))
+let ib = min(ib, abs(i(vq_tas)))
+let ib = min(ib, abs(i(vq_tar)))
+let ib = min(ib, abs(i(vq_tbs)))
+let ib = min(ib, abs(i(vq_tbr)))
+let ib = min(ib, abs(i(vq_mx)))
+let ib = min(ib, abs(i(vq_mm)))
 let branchv[0] = ib
-let iout_code0 = abs(@n.xgm.xm3pb.nsg13_lv_nmos[ids]) * 1e9
+let iout_code0 = abs(i(vq_m3pb)) * 1e9
 echo "iout_code0_na = $&iout_code0"
 destroy all
 let iout0_na = branchv[0] * 1e9

@@ -1,0 +1,39 @@
+"""The branch replicas of the gm block bench must stay copies of the cell's devices."""
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = {'vdd': 'vdd', 'vss': '0', 'inp': 'inp', 'inn': 'inn', 'outp': 'outp', 'outn': 'outn',
+         'vcm': 'vcm', 'vbp': 'vbp', 'vbn': 'vbn', 'vb1': 'vb1', 'vb2': 'vb2'}
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith('x') and words[5].startswith('sg13_lv_'):
+            found[words[0].lower()] = words[1:]
+    return found
+
+
+def replicas():
+    bench = devices((ROOT / 'benches/block/gm_dc.sp').read_text())
+    return {name[len('xq_'):]: words for name, words in bench.items() if name.startswith('xq_')}
+
+
+def test_there_are_replicas():
+    assert len(replicas()) >= 20
+
+
+@pytest.mark.parametrize('tag', sorted(replicas()))
+def test_replica_matches_the_cell(tag):
+    cell = devices((ROOT / 'design/gm.sp').read_text())
+    name = 'x' + tag
+    assert name in cell, f'{name} is no longer in the gm cell'
+    drain, gate, source, bulk, model, *sizes = cell[name]
+    copy = replicas()[tag]
+    assert copy[4] == model
+    assert sorted(copy[5:]) == sorted(sizes)
+    assert copy[1] == PORTS.get(gate, f'xgm.{gate}')
