@@ -4,13 +4,9 @@ dac_codes: I1 over the 16 codes, I2 and supply current
 Vsup vdd 0 dc {vdd}
 Vcell vdd_cell 0 dc {vdd}
 
-* unit line vbn from a level-shifted diode
-* The follower is 0.15/40 with an 8 nA sink because anything wider leaks at
-* ff_hot and leaves the reference drain under 4VT.
-Iunit vdd ref dc 4n
-Xref ref vbn 0 0 sg13_lv_nmos w=1u l=10u
-Xshift vdd ref vbn 0 sg13_lv_nmos w=0.15u l=40u
-Ishift vbn 0 dc 8n
+* unit line vbn from the real reference
+.include $ROOT/design/bias.sp
+xbias vdd 0 vbp vbn bias
 
 * code pins through 1 kOhm
 Vcode3 pin3 0 dc 0
@@ -93,7 +89,8 @@ let leak_na = other[2]*1e9
 let c0_units = 15*i1[0]/(i1[15] - i1[0])
 let tail_min_v = vecmin(tail)
 let vbn_v = v(vbn)
-let ref_vds_v = v(ref)
+let ref_vds_v = v(xbias.mb)
+let iref_na = abs(@n.xbias.xpa.nsg13_lv_pmos[ids])*1e9
 echo "i2_na = $&i2_na"
 echo "ratio8 = $&ratio8"
 echo "idd_na = $&idd_na"
@@ -103,5 +100,6 @@ echo "c0_units = $&c0_units"
 echo "tail_min_v = $&tail_min_v"
 echo "vbn_v = $&vbn_v"
 echo "ref_vds_v = $&ref_vds_v"
+echo "iref_na = $&iref_na"
 .endc
 .end
