@@ -39,16 +39,17 @@ let vbn_v = v(vbn)
 echo "vbp_v = $&vbp_v"
 echo "vbn_v = $&vbn_v"
 
-* Supply ramps, 10 us then 1 ms
+* Supply ramps, 10 us then 1 ms, from every node at 0 V as at power-up (uic); an
+* operating point at 0 V of supply fails gmin and source stepping
 set final = "$&iref"
 set supply = "$&v(vdd)"
-tran 20n 60u
+tran 20n 60u uic
 let band = abs(@n.xbias.xnb.nsg13_lv_nmos[ids]/$final - 1)
 meas tran startup_fast when band=0.05 cross=last
 let startup_us = startup_fast*1e6
 echo "startup_10us_us = $&startup_us"
 alter @vsupply[pwl] = [ 0 0 1m $supply ]
-tran 200n 1.2m
+tran 200n 1.2m uic
 let band = abs(@n.xbias.xnb.nsg13_lv_nmos[ids]/$final - 1)
 meas tran startup_slow when band=0.05 cross=last
 let startup_us = startup_slow*1e6

@@ -1,6 +1,6 @@
 # DC gain over mismatch
 
-The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma over mismatch (20 samples at tt). Because the DC gain is G1/G4, it rests on how well two separate cells match, and the first mismatch run showed a sigma of 3.19 dB. It now passes at -0.75 dB with a sigma of 0.24 dB.
+The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma over mismatch (20 samples at tt). Because the DC gain is G1/G4, it rests on how well two separate cells match, and the first mismatch run showed a sigma of 3.19 dB. On the extracted `gm` of 81388c5 the row's own draw gives -1.23 dB at mean - 3 sigma (sigma 0.35 dB), so the row is missed and listed in `signoff/pending`. Attempt 6 below seemed to pass at -0.75 dB, but further draws show that its 0.24 dB was a favourable draw of 20 samples (see "Sigma over several draws").
 
 ## Attempts
 
@@ -14,9 +14,23 @@ The specification holds the DC gain at code 8 within 0 ±1 dB as mean ± 3 sigma
 | 5 | 5d51e48 | M7 sinks and their reference lengthened to 320 µm² (w=4u l=80u) | 0.22 dB | -0.70 dB |
 | 6 | ec0a45e | the same at 180 µm² (w=3u l=60u) | 0.24 dB | -0.75 dB |
 
-Each figure is from `signoff sim signoff/mahogany.toml ac --corner tt` with its 20 mismatch samples. Attempt 3 bought little and broke other things (K(0) fell to 0.04, the loop's smallest VDS at ff_hot fell to 94 mV and the common-mode step at ss_cold overshot by 29%), so it was reverted. Attempt 5 made the `vn2` line oscillate at ss_hot (see below), so attempt 6 stands.
+Each figure is from `signoff sim signoff/mahogany.toml ac --corner tt` with its 20 mismatch samples of the default draw, on the schematic. Attempt 3 bought little and broke other things (K(0) fell to 0.04, the loop's smallest VDS at ff_hot fell to 94 mV and the common-mode step at ss_cold overshot by 29%), so it was reverted. Attempt 5 made the `vn2` line oscillate at ss_hot (see below), so attempt 6 stands.
 
 The first cause was the input degeneration. Its gate sat on `vcm`, so its conductance, and Gm with it, changed exponentially with the input common mode relative to `vcm`. A scaled copy of the input device now hangs from the degeneration midpoint and biases the gate at the input common mode. The second cause was the M7 sink line, because M6 carries I1 + I2 less the M7 sink and any error between the I2 copy and the sink goes straight into K.
+
+## Sigma over several draws
+
+Twenty samples estimate sigma to about ±16%, and mean - 3 sigma to about ±0.15 dB at this sigma. With the design of 81388c5, `signoff sim signoff/mahogany.toml offset ac --corner tt --seed N`, with and without `--schematic`, gave:
+
+| Netlist of gm | Draw | Mean (dB) | Sigma (dB) | Mean - 3 sigma (dB) | Mean + 3 sigma (dB) |
+|---|---|---|---|---|---|
+| extracted | default (the row's, from `signoff run`) | -0.19 | 0.35 | -1.23 | 0.85 |
+| extracted | seed 1 | 0.06 | 0.28 | -0.77 | 0.88 |
+| extracted | seed 2 | 0.10 | 0.35 | -0.94 | 1.14 |
+| schematic | seed 1 | -0.07 | 0.38 | -1.19 | 1.06 |
+| schematic | seed 2 | 0.13 | 0.41 | -1.09 | 1.35 |
+
+Pooled, the 60 extracted samples give a sigma of 0.34 dB and the 40 schematic ones 0.40 dB, so the sigma of the present design is about 0.35 dB and the drawn cell matches no worse than its schematic. That is also what the budget below adds up to (0.33 dB). For mean ± 3 sigma to stay inside ±1 dB on any draw with some margin, sigma has to come down to about 0.25 dB, a cut of the cell's Gm sigma from about 2.7% to about 1.9%. By the budget, the replica pair at four times the area (about 1.9% less in quadrature) together with the I1 copies at four times the area would do it; both change the operating point and the drawn cell, and are the next attempt. The other draws are for this analysis only; the row is judged on its default draw.
 
 ## Matching budget of one cell
 
@@ -55,9 +69,9 @@ The 2 × 2 array keeps Gm but splits the replica current into two strings of hal
 
 ## Offset and THD over mismatch
 
-The THD over 10 mismatch samples follows the output offset of the same sample. At c362b7e, offset sigma was 7.2 mV and the worst sample (11.3 mV of offset) gave -39.9 dB, which missed the row `thd_mismatch`. Lengthening the M7 sinks and their reference brought offset sigma to 6.0 mV and the worst THD sample to -41.7 dB at 5d51e48, and the worst THD sample to -41.2 dB at ec0a45e, against -40.8 dB at 3349672. The figures are from `signoff sim` of `thd` and `offset` at tt with their samples. The offset stretch row (5 mV) is still missed.
+The THD over 10 mismatch samples follows the output offset of the same sample. At c362b7e, offset sigma was 7.2 mV and the worst sample (11.3 mV of offset) gave -39.9 dB, which missed the row `thd_mismatch`. Lengthening the M7 sinks and their reference brought offset sigma to 6.0 mV and the worst THD sample to -41.7 dB at 5d51e48, and the worst THD sample to -41.2 dB at ec0a45e, against -40.8 dB at 3349672. The figures are from `signoff sim` of `thd` and `offset` at tt with their samples. On the extracted `gm` of 81388c5 (`signoff run`, default draw) offset sigma is 6.37 mV, and sample 5, with -11.5 mV of offset, gives -39.77 dB, which misses `thd_mismatch` by 0.23 dB; the other nine samples lie between -50.2 and -43.1 dB, in the order of their offsets. The row is listed in `signoff/pending`, and the offset stretch row (5 mV) is still missed. The offset has the same roots as the DC gain spread (the M7 sink line and the I1 copies within one cell), so the next attempt on the DC gain is also one on THD.
 
-Two-series copies of I1 (w=8u l=10u) in the cells cut offset sigma to 4.95 mV, but their body effect took K(8) to 0.91 to 0.94. With the DAC's I1 diode built the same way, K(8) came back to 0.98 to 0.99, offset sigma was 5.36 mV, and the DC gain sigma rose to 0.38 dB on that draw, so the change was dropped. Twenty samples move by a few hundredths of a decibel whenever devices are added, because the draws are assigned to a different set of instances.
+Two-series copies of I1 (w=8u l=10u) in the cells cut offset sigma to 4.95 mV, but their body effect took K(8) to 0.91 to 0.94. With the DAC's I1 diode built the same way, K(8) came back to 0.98 to 0.99, offset sigma was 5.36 mV, and the DC gain sigma rose to 0.38 dB on that draw, so the change was dropped. The 20 samples of a row change whenever devices are added or split, because the draws are assigned to a different set of instances, and with them the row's figure moves by up to about 0.15 dB (see "Sigma over several draws").
 
 ## Slow oscillation of the sink line
 
