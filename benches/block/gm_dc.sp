@@ -269,6 +269,9 @@ alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
+* The test current is 0.1 pA, far under the configuration's abstol of 1 pA, so the solver
+* resolves currents to 0.1 fA for these two points.
+option abstol=1e-16
 alter itest dc=0.1p
 op
 let gov[0] = v(outp) - v(outn)
