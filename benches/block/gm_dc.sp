@@ -269,7 +269,7 @@ alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
-* The test current is 0.1 pA, far under the configuration's abstol of 1 pA, so the solver
+* The test current is 0.1 pA, no more than the configuration's abstol, so the solver
 * resolves currents to 0.1 fA for these two points.
 option abstol=1e-16
 alter itest dc=0.1p
