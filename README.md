@@ -34,41 +34,57 @@ Each transconductor is a gate-driven, source-degenerated PMOS pair in weak inver
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of `.ci/run` on a clean clone of commit 8ae9fb0, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing.
+The filter's figures below are from `signoff run signoff/mahogany.toml -j 7` of commit f2037d2, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing. In every filter row the four transconductors are the netlist extracted from the drawn `gm` cell (Magic, with wiring capacitance), while `bias` and `dac` are still simulated from their schematics (`signoff` prints these rows as "on the schematic" for that reason). `gm_stability` is from `signoff run signoff/gm.toml -j 7` of the same commit, on the extracted cell alone (SIGNOFF PASS: zero DRC errors, LVS match).
 
 | Row | Specification | tt | Worst corner |
 |---|---|---|---|
-| cutoff at code 8 | within ±30% of tt | 836 Hz | 0.831 (ss_cold) and 1.201 (ff_hot) of tt |
-| cutoff drift, -40 to 85 °C, code 8 | ±8% (stretch ±4%) | 1.37% | tt only |
-| lowest cutoff over the codes | at most 100 Hz | 68 Hz | 83 Hz (ff_cold) |
-| highest cutoff over the codes | at least 1 kHz | 1414 Hz | 1171 Hz (ss_hot) |
-| DC gain, 16 codes | 0 ±1 dB | -0.03 dB | -0.09 dB (ff_hot) |
-| peaking, 16 codes | at most 0.5 dB | 0.006 dB | 0.006 dB |
-| DC gain over mismatch, mean ± 3 sigma | 0 ±1 dB | -1.38 dB (missed) | tt only |
-| THD, 100 mVpp at 100 Hz, code 8 | at most -40 dB | -49.0 dB | -42.2 dB (ss_cold) |
-| THD over 10 mismatch samples | at most -40 dB | -40.8 dB worst | tt only |
+| cutoff at code 8 | within ±30% of tt | 857 Hz | 0.823 (ss_cold) and 1.210 (ff_hot) of tt |
+| cutoff drift, -40 to 85 °C, code 8 | ±8% (stretch ±4%) | 1.90% | tt only |
+| lowest cutoff over the codes | at most 100 Hz | 90 Hz | 97 Hz (ff_hot) |
+| highest cutoff over the codes | at least 1 kHz | 1527 Hz | 1239 Hz (ss_hot) |
+| DC gain, 16 codes | 0 ±1 dB | -0.03 dB | -0.07 dB (ff_hot) |
+| peaking, 16 codes | at most 0.5 dB | 0.020 dB | 0.029 dB (ff_hot) |
+| DC gain over 20 mismatch samples, mean ± 3 sigma | 0 ±1 dB | -1.23 dB (missed, sigma 0.35 dB) | tt only |
+| THD, 100 mVpp at 100 Hz, code 8 | at most -40 dB | -49.4 dB | -42.8 dB (ss_cold) |
+| THD over 10 mismatch samples | at most -40 dB | -39.8 dB worst (missed) | tt only |
 | input noise, 5 to 500 Hz | at most 200 µVrms | 124 µVrms | 133 µVrms (ff_hot) |
-| power at code 15 | at most 2.5 µW | 2.38 µW | tt only |
-| 8 kHz rejection against 100 Hz | at least 30 dB | 39.1 dB | 35.9 dB (ff_hot) |
-| start-up, 10 µs and 1 ms ramps | at most 5 ms | 2.09 ms | 4.12 ms (ss_cold) |
-| common-mode step overshoot | at most 20% | 3.9% | 10.5% (ss_cold) |
-| output offset sigma (stretch) | at most 5 mV | 5.6 mV (missed) | tt only |
+| power at code 15 | at most 2.5 µW | 2.34 µW | tt only |
+| 8 kHz rejection against 100 Hz, from power-up | at least 30 dB | 36.4 dB | 33.3 dB (ff_hot) |
+| start-up, 10 µs and 1 ms ramps | at most 5 ms | 1.80 ms | 3.19 ms (ss_cold) |
+| common-mode step overshoot | at most 20% | 0.31% | 1.56% (ss_cold) |
+| output offset sigma (stretch) | at most 5 mV | 6.37 mV (missed) | tt only |
+| `gm_stability`, extracted cell alone, codes 0 and 15 | at most 20% | 15.6% | 18.6% (ff_cold) |
+| model cutoff against the transistors | at most 3% | not built | |
+
+Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
+
+The drawn `gm` is 416.9 × 197.2 µm (82,227 µm²), drawn by `layout/gm.py` from the kit's PCells; `doc/gm_layout.png` shows it.
 
 Everything that is not met or not built yet is listed, with its figure or reason, in `signoff/pending`.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It reads `signoff/mahogany.toml`, which includes the locked limits in `signoff/mahogany.limits.toml`, runs every bench at the five corners and the mismatch samples, and checks the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. There are two configurations:
 
-The project also needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (the CI script installs them in a virtual environment).
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/gm.toml` | analog | the drawn `gm` cell: zero DRC errors in the kit's deck, an LVS match, extraction, and the row `gm_stability` on the extracted cell at the five corners; the planted layout fault |
+| `signoff/mahogany.toml` | models | every locked row of the filter at the five corners and over mismatch, the project's own rows, and the planted circuit faults, with the extracted `gm` in all four positions |
+
+Each includes its locked limits file (`signoff/gm.limits.toml`, `signoff/mahogany.limits.toml`), which is never edited.
+
+The project also needs ngspice, KLayout's Python module in `$PYTHON_EXE` (for the layout script), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (the CI script installs them in a virtual environment).
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the `ac`, `thd` and `function` benches at tt and prints their figures |
-| `make test` | runs the pytest suite and then `signoff run signoff/mahogany.toml`, as CI does |
-| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of the drawn `gm` cell in `build/gm/gm.gds` |
+| `make sim` | runs the `ac`, `thd` and `function` benches at tt, without mismatch samples, and prints their figures |
+| `make test` | runs the pytest suite, builds the `gm` GDS, measures its rules and runs `signoff run` on both configurations, as CI does |
+| `make gds` | draws `gm` from the kit's PCells into `build/gm/gm.gds` |
+| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of `build/gm/gm.gds` |
+| `make blocks` | runs the block benches `gm_dc`, `bias_op` and `dac_codes` at tt |
+| `make crossings` | runs the block benches and `ac` at the nine crossings of the note on the crossings (outside CI) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. On the 8-core machine the whole `.ci/run` of commit 8ae9fb0 took 290 s, of which the specification rows took 190 s and the two planted faults 92 s.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. Each bench's run time is in the note on bench run times.
 
 ## Repository
 
@@ -77,7 +93,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. On the 8-c
 | `design/` | one hand-written ngspice subcircuit a file: `gm`, `bias`, `dac` and the top level `biquad` |
 | `benches/` | plain ngspice decks, one a bench, and `measure.py` for the transient figures |
 | `benches/block/` | block benches of `gm`, `bias` and `dac` |
-| `signoff/` | the configuration, the locked limits and `pending` |
-| `layout/` | `rules.py`, our own measurement of LU.b and the wide-metal spacing rules on a GDS cell |
-| `tests/` | pytest for `measure.py` and `rules.py`, their test inputs in `cases/`, and the planted faults in `faults/` |
-| `doc/` | the design review table and design notes |
+| `layout/` | `gm.py`, the script that draws `gm`; `rules.py`, our own measurement of LU.b and the wide-metal spacing; `plot.py`, which draws `doc/gm_layout.png` |
+| `signoff/` | the two configurations, the locked limits and `pending` |
+| `crossings/` | the configuration of the crossing runs |
+| `tests/` | pytest for `measure.py`, `rules.py` and the `gm_dc` replicas, their test inputs in `cases/`, and the planted faults in `faults/` |
+| `doc/` | the design review table, design notes and the layout plot |

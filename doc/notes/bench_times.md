@@ -1,22 +1,34 @@
 # Bench run times
 
-Each bench was run once at tt with `signoff sim signoff/mahogany.toml BENCH --corner tt --samples 0`, eight such runs sharing the eight cores of the machine, so the times are wall-clock under load. The sampled rows were run the same way without `--samples 0`, which simulates all samples of the row.
+## With the extracted gm
 
-| Bench | Analysis | Time at tt (s) |
-|---|---|---|
-| ac | `.op`, `.ac` at code 8 | 18 |
-| ac, 20 mismatch samples | | 44 |
-| codes | `.op`, `.ac` at 16 codes | 106 |
-| drift | `.op`, `.ac` at six temperatures | 54 |
-| thd | transient from `.op`, 12 ms at 10 µs | 46 |
-| thd, 10 mismatch samples | | 65 |
-| noise | `.noise`, 5 to 500 Hz | 19 |
-| power | transient from power-up, 10 ms at 5 µs | 57 |
-| function | transient from power-up, 15 ms at 4 µs | 67 |
-| startup | two transients from power-up, 10 ms each | 79 |
-| cmstep | two transients from `.op`, 4 ms at 2 µs | 76 |
-| offset | `.op` | 5 |
-| offset, 20 mismatch samples | | 30 |
-| gm_dc, bias_op, dac_codes | `.op` and DC sweeps of one block | 3 to 7 |
+The times below are from `signoff run signoff/mahogany.toml -j 7` of commit f2037d2, with the four transconductors as the netlist extracted from the drawn cell and `bias` and `dac` as schematics. Seven runs shared the eight cores, so each time is wall-clock under load, read from the creation and last change of each run's log. The whole run took 13.5 minutes (69 CPU-minutes), of which the rows took 8 minutes and the two planted faults 5.5 minutes; `signoff run signoff/gm.toml -j 7` of the same commit took 1.1 minutes.
 
-The thd bench at ss_cold took 12 s when run with fewer jobs beside it. All 68 runs of the sweep (every bench at every corner plus the three sampled rows) took 1,750 s of run time in total, so a whole `signoff run` on eight cores is expected to stay well inside the 20 minutes that the plan allows, even with the two planted faults, which rerun codes and ac at every corner.
+| Bench | Analysis | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| ac | `.op`, `.ac` at code 8 | 5 corners | 12 | 47 |
+| ac, mismatch | | 20 samples at tt | 16 | 213 |
+| codes | `.op`, `.ac` at 16 codes | 5 | 172 (ff_cold) | 755 |
+| drift | `.op`, `.ac` at six temperatures | 5 | 60 | 268 |
+| thd | transient from `.op`, 12 ms at 10 µs | 5 | 36 | 144 |
+| thd, mismatch | | 10 samples at tt | 22 | 211 |
+| noise | `.noise`, 5 to 500 Hz | 5 | 9 | 40 |
+| power | transient from power-up, 10 ms | 1 | 43 | 43 |
+| function | transient from power-up, 15 ms | 5 | 88 | 391 |
+| startup | two transients from power-up, 10 ms each | 5 | 86 | 356 |
+| cmstep | two transients from `.op`, 4 ms each | 5 | 87 | 373 |
+| offset | `.op` | 5 | 7 | 34 |
+| offset, mismatch | | 20 samples at tt | 8 | 127 |
+| codestep | two transients, 25 ms each | 2 at tt | 39 | 55 |
+| gm_dc | `.op` and DC sweeps of one cell | 5 | 49 | 163 |
+| bias_op | `.op` and two supply ramps | 5 | 4 | 15 |
+
+## The solver's abstol
+
+The first whole run with the extracted cell (commit 81388c5) took 34 minutes on seven cores and 195 CPU-minutes, against 1,750 s of run time for the schematic. Single transients had grown ten to twenty times: `cmstep` took up to 908 s, `startup` up to 1,059 s. One millisecond of the `cmstep` deck at tt, run outside `signoff` two or three at a time, took 155 s with the configuration's abstol of 10 fA (713 time points), 87 s at 10 fA with the wiring capacitances left out, 14 s with 0.1 pA and 10 s with 1 pA, while the schematic netlist took 10 s at 10 fA (514 time points). Each extracted cell adds about 590 wiring capacitances, many of a few attofarads.
+
+At 1 pA the figures of `cmstep` (ss_cold), `thd` (tt), `startup` (ff_cold) and `gm_step` (ff_cold) agreed with those at 10 fA within 0.3%, apart from the tracking error of `cmstep` (0.147% against 0.142%, with a row of 10%), but in the whole run the 1 ms supply ramp of `startup` at ss_cold stopped with "Timestep too small" on `xbias.r1`, 0.52 ms into the ramp. With 0.1 pA it runs (3.19 ms, as at 10 fA), and so both configurations use 0.1 pA. The output conductance in `gm_dc` is read with a 0.1 pA test current, so that bench sets its own abstol of 0.1 fA for those two points.
+
+## With the schematic
+
+Before the cell was drawn, each bench was run once at tt with `signoff sim signoff/mahogany.toml BENCH --corner tt --samples 0`, eight such runs sharing the cores: `ac` 18 s, `codes` 106 s, `drift` 54 s, `thd` 46 s, `noise` 19 s, `power` 57 s, `function` 67 s, `startup` 79 s, `cmstep` 76 s, `offset` 5 s, the block benches 3 to 7 s; all 68 runs of a whole sweep took 1,750 s of run time.
