@@ -77,8 +77,8 @@ The project also needs ngspice, KLayout's Python module in `$PYTHON_EXE` (for th
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the `ac`, `thd` and `function` benches at tt, without mismatch samples, and prints their figures |
-| `make test` | runs the pytest suite, builds the `gm` GDS, measures its rules and runs `signoff run` on both configurations, as CI does |
+| `make sim` | draws `gm` if its GDS is missing, then runs the `ac`, `thd` and `function` benches at tt, on the extracted cell and without mismatch samples, and prints their figures |
+| `make test` | prints `signoff/pending`, runs the pytest suite, draws `gm`, measures its rules and runs `signoff run` on both configurations, as CI does |
 | `make gds` | draws `gm` from the kit's PCells into `build/gm/gm.gds` |
 | `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of `build/gm/gm.gds` |
 | `make blocks` | runs the block benches `gm_dc`, `bias_op` and `dac_codes` at tt |
