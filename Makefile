@@ -27,7 +27,7 @@ $(GDS): layout/gm.py
 	$(KLAYOUT_PYTHON) layout/gm.py
 
 rules: $(GDS)
-	$(PYTHON) layout/rules.py build/gm/gm.gds gm
+	$(PYTHON) layout/rules.py $(GDS) gm
 
 signoff: $(GDS)
 	signoff run signoff/gm.toml

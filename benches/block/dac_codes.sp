@@ -5,7 +5,6 @@ Vsup vdd 0 dc {vdd}
 Vcell vdd_cell 0 dc {vdd}
 
 * unit line vbn from the real reference
-.include $ROOT/design/bias.sp
 xbias vdd 0 vbp vbn bias
 
 * code pins through 1 kOhm

@@ -218,28 +218,9 @@ let cmv[0] = ((v(outp) + v(outn)) / 2 - 0.35) * 1000
 
 * smallest branch at code 0: outputs, loop devices and their followers, sinks, CMFB
 let ib = abs(i(vq_m3pb))
-let ib = min(ib, abs(i(vq_m3nb)))
-let ib = min(ib, abs(i(vq_m2pb)))
-let ib = min(ib, abs(i(vq_m2nb)))
-let ib = min(ib, abs(i(vq_m4p)))
-let ib = min(ib, abs(i(vq_m4n)))
-let ib = min(ib, abs(i(vq_m5p)))
-let ib = min(ib, abs(i(vq_m5n)))
-let ib = min(ib, abs(i(vq_m6p)))
-let ib = min(ib, abs(i(vq_m6n)))
-let ib = min(ib, abs(i(vq_m7p)))
-let ib = min(ib, abs(i(vq_m7n)))
-let ib = min(ib, abs(i(vq_rd)))
-let ib = min(ib, abs(i(vq_rf)))
-let ib = min(ib, abs(i(vq_rep)))
-let ib = min(ib, abs(i(vq_lp)))
-let ib = min(ib, abs(i(vq_ln)))
-let ib = min(ib, abs(i(vq_tas)))
-let ib = min(ib, abs(i(vq_tar)))
-let ib = min(ib, abs(i(vq_tbs)))
-let ib = min(ib, abs(i(vq_tbr)))
-let ib = min(ib, abs(i(vq_mx)))
-let ib = min(ib, abs(i(vq_mm)))
+foreach q m3nb m2pb m2nb m4p m4n m5p m5n m6p m6n m7p m7n rd rf rep lp ln tas tar tbs tbr mx mm
+  let ib = min(ib, abs(i(vq_$q)))
+end
 let branchv[0] = ib
 let iout_code0 = abs(i(vq_m3pb)) * 1e9
 echo "iout_code0_na = $&iout_code0"
