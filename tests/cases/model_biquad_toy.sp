@@ -1,0 +1,9 @@
+* a small filter netlist, with a continuation line
+.subckt biquad vdd vss inp inn outp outn vcm code3 code2 code1 code0
+xbias vdd vss vbp vbn bias
+xgm1 vdd vss inp inn outp outn vcm vbp vbn vb1 vb2 gm
+xcf1 outp outn cap_cmim
++ w=10u l=20u
+xw1 outp vss cparasitic c=1p
+xw2 outn vss cparasitic c=1p
+.ends biquad
