@@ -37,5 +37,10 @@ let glitch_mv = vecmax(abs(vd-after))*1000
 let shift_mv = (after-before)*1000
 echo "glitch_mv = $&glitch_mv"
 echo "shift_mv = $&shift_mv"
+
+* settle_ms is read from this record by measure.py, in a band of 1% of the final shift or
+* 0.1 mV, whichever is larger. The gain hardly moves with the code, so the shift is well under
+* a millivolt and the 0.1 mV floor is the band. A 1% band would sit at the solver's accuracy.
+wrdata codestep.txt vd
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Waveform figures for the transient benches (thd, function, startup)."""
+"""Waveform figures for the transient benches (thd, function, startup, overdrive, codestep)."""
 
 import argparse
 import math
@@ -114,18 +114,80 @@ def startup_ms(path, cm_tolerance=0.010, reference_tolerance=0.05):
     return 1e3 * max(cm_settled, reference_settled)
 
 
+def recovery_ms(path, reference_path, end, tolerance=0.5e-3):
+    """Time from the end of the burst until the output stays within tolerance of the reference run."""
+    t, columns = load_wrdata(path)
+    reference_t, reference_columns = load_wrdata(reference_path)
+    if reference_t[0] > t[0] + 1e-9 or reference_t[-1] < t[-1] - 1e-9:
+        raise MeasureError(f"{reference_path}: reference covers {reference_t[0]:g} to {reference_t[-1]:g} s, "
+                           f"not the record's {t[0]:g} to {t[-1]:g} s")
+    if not t[0] < end < t[-1]:
+        raise MeasureError(f"burst end {end:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    error = columns[0] - np.interp(t, reference_t, reference_columns[0])
+
+    # a burst that never reached the output leaves nothing to recover from
+    if np.max(np.abs(error[t <= end])) <= tolerance:
+        raise MeasureError(f"{path}: the output never left the reference during the burst")
+    after = t >= end
+    return 1e3 * (settle_time(t[after], error[after], 0.0, tolerance) - end)
+
+
+def common_mode_error_mv(path, period):
+    """Largest distance of the n1 and output common modes from vcm over the last period."""
+    t, columns = load_wrdata(path)
+    if len(columns) != 4:
+        raise MeasureError(f"{path}: expected 4 vectors, found {len(columns)}")
+    if t[-1] - t[0] < period:
+        raise MeasureError(f"{path}: record is shorter than one period")
+    n1_cm, out_cm, vcm = columns[1:]
+    last = t >= t[-1] - period
+    return 1e3 * max(np.max(np.abs(n1_cm[last] - vcm[last])), np.max(np.abs(out_cm[last] - vcm[last])))
+
+
+def code_settle_ms(path, edge, floor=0.1e-3, fraction=0.01):
+    """Time from the code edge until the output stays within 1% of its shift, or the floor if larger."""
+    t, columns = load_wrdata(path)
+    if len(columns) != 1:
+        raise MeasureError(f"{path}: expected 1 vector, found {len(columns)}")
+    if not t[0] < edge < t[-1]:
+        raise MeasureError(f"code edge {edge:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    output = columns[0]
+    final = output[-1]
+    shift = final - np.interp(edge, t, output)
+    tolerance = max(fraction * abs(shift), floor)
+    after = t >= edge
+    return 1e3 * (settle_time(t[after], output[after], final, tolerance) - edge)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("figure", choices=["thd", "reject", "startup"])
+    parser.add_argument("figure", choices=["thd", "reject", "startup", "overdrive", "settle"])
     parser.add_argument("files", nargs="+", help="wrdata files, relative to $SIGNOFF_DIR when set")
     parser.add_argument("--f0", type=float, default=100.0)
     parser.add_argument("--f1", type=float, default=8000.0)
     parser.add_argument("--start", type=float, default=2e-3)
     parser.add_argument("--duration", type=float, default=10e-3)
+    parser.add_argument("--end", type=float, help="end of the overdrive burst (s)")
+    parser.add_argument("--period", type=float, default=10e-3, help="window of the common-mode error (s)")
+    parser.add_argument("--edge", type=float, help="start of the code edge (s)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     paths = [os.path.join(folder, name) for name in args.files]
     try:
+        if args.figure == "overdrive":
+            if len(paths) != 2 or args.end is None:
+                raise MeasureError("overdrive needs the burst and reference files and --end")
+            recovery = recovery_ms(paths[0], paths[1], args.end)
+            common_mode = common_mode_error_mv(paths[0], args.period)
+            print(f"recovery_ms = {recovery:.6g}")
+            print(f"cm_error_mv = {common_mode:.6g}")
+            return 0
+        if args.figure == "settle":
+            if args.edge is None:
+                raise MeasureError("settle needs --edge")
+            for path in paths:
+                print(f"settle_ms = {code_settle_ms(path, args.edge):.6g}")
+            return 0
         for path in paths:
             if args.figure == "startup":
                 print(f"startup_ms = {startup_ms(path):.6g}")

@@ -111,6 +111,107 @@ def test_startup_dead_reference_fails(tmp_path):
         measure.startup_ms(str(path))
 
 
+# overdrive recovery
+
+def tone(t):
+    return 0.05 * np.sin(2 * math.pi * 100 * t)
+
+
+def burst_records(tmp_path, sign=1.0, tau=0.3e-3, kick=0.3):
+    end = 35e-3
+    t = uneven_time(50e-3, 8000)
+    error = np.where(t < 5e-3, 0.0, np.where(t < end, sign * 0.4, sign * kick * np.exp(-(t - end) / tau)))
+    reference_t = uneven_time(50e-3, 9000, seed=5)
+    write(tmp_path / "overdrive.txt", t, tone(t) + error, *(np.full_like(t, 0.35) for _ in range(3)))
+    write(tmp_path / "reference.txt", reference_t, tone(reference_t))
+    return str(tmp_path / "overdrive.txt"), str(tmp_path / "reference.txt"), end
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_recovery_of_exponential(tmp_path, sign):
+    tau = 0.3e-3
+    path, reference, end = burst_records(tmp_path, sign, tau)
+    expected = 1e3 * tau * math.log(0.3 / 0.5e-3)
+    assert measure.recovery_ms(path, reference, end) == pytest.approx(expected, rel=0.01)
+
+
+def test_recovery_without_burst_fails(tmp_path):
+    path, reference, end = burst_records(tmp_path)
+    t = uneven_time(50e-3, 8000)
+    write(tmp_path / "overdrive.txt", t, tone(t), *(np.full_like(t, 0.35) for _ in range(3)))
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_ms(path, reference, end)
+
+
+def test_recovery_short_reference_fails(tmp_path):
+    path, reference, end = burst_records(tmp_path)
+    t = uneven_time(40e-3, 4000)
+    write(tmp_path / "reference.txt", t, tone(t))
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_ms(path, reference, end)
+
+
+def test_recovery_never_settles_fails(tmp_path):
+    path, reference, end = burst_records(tmp_path, tau=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_ms(path, reference, end)
+
+
+# common mode after the burst
+
+@pytest.mark.parametrize("n1_offset, out_offset", [(2e-3, -3e-3), (-3e-3, 2e-3)])
+def test_common_mode_takes_the_larger_of_the_last_period(tmp_path, n1_offset, out_offset):
+    t = np.linspace(0, 50e-3, 5001)
+    vcm = np.full_like(t, 0.35)
+    # 20 mV right after the burst lies before the last period and must not count
+    early = np.where((t > 35e-3) & (t < 38e-3), 0.02, 0.0)
+    write(tmp_path / "overdrive.txt", t, tone(t), vcm + n1_offset + early, vcm + out_offset + early, vcm)
+    assert measure.common_mode_error_mv(str(tmp_path / "overdrive.txt"), 10e-3) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_common_mode_needs_four_vectors(tmp_path):
+    t = np.linspace(0, 50e-3, 501)
+    write(tmp_path / "overdrive.txt", t, tone(t), tone(t))
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_error_mv(str(tmp_path / "overdrive.txt"), 10e-3)
+
+
+def test_overdrive_command_line(tmp_path, monkeypatch, capsys):
+    burst_records(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["overdrive", "overdrive.txt", "reference.txt", "--end", "35e-3"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["recovery_ms"]) == pytest.approx(0.3 * math.log(0.3 / 0.5e-3), rel=0.01)
+    assert float(printed["cm_error_mv"]) == pytest.approx(0.0, abs=1e-9)
+    assert measure.main(["overdrive", "overdrive.txt", "--end", "35e-3"]) == 1
+
+
+# settling after a code change
+
+@pytest.mark.parametrize("shift, band", [(0.05, 0.5e-3), (-0.05, 0.5e-3), (1e-3, 0.1e-3)])
+def test_code_settle_band(tmp_path, shift, band):
+    tau = 2e-3
+    t = uneven_time(25e-3, 10000)
+    output = 0.05 + np.where(t < 1e-3, 0.0, shift * (1 - np.exp(-(t - 1e-3) / tau)))
+    write(tmp_path / "codestep.txt", t, output)
+    expected = 1e3 * tau * math.log(abs(shift) / band)
+    assert measure.code_settle_ms(str(tmp_path / "codestep.txt"), 1e-3) == pytest.approx(expected, rel=0.01)
+
+
+def test_code_settle_inside_the_floor_is_zero(tmp_path):
+    t = uneven_time(25e-3, 2000)
+    output = 0.05 + np.where(t < 1e-3, 0.0, 0.05e-3)
+    write(tmp_path / "codestep.txt", t, output)
+    assert measure.code_settle_ms(str(tmp_path / "codestep.txt"), 1e-3) == pytest.approx(0.0, abs=0.02)
+
+
+def test_code_settle_edge_outside_record(tmp_path):
+    t = np.linspace(0, 0.5e-3, 100)
+    write(tmp_path / "codestep.txt", t, np.zeros_like(t))
+    with pytest.raises(measure.MeasureError):
+        measure.code_settle_ms(str(tmp_path / "codestep.txt"), 1e-3)
+
+
 # files
 
 def test_missing_file_fails(tmp_path):

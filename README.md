@@ -56,7 +56,7 @@ The filter's figures below are from `signoff run signoff/mahogany.toml -j 7` of 
 | `gm_stability`, extracted cell alone, codes 0 and 15 | at most 20% | 15.6% | 18.6% (ff_cold) |
 | model cutoff against the transistors | at most 3% | not built | |
 
-Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
+Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. The overdrive rows came later and were run with `signoff sim` at the five corners on the same netlists. After three periods of 1 Vpp differential at 100 Hz, code 8, the output returns to within 0.5 mV of the undisturbed run in 0.99 to 1.92 ms (ss_hot, at most 3 ms), and the common modes of n1 and of the outputs are then within 2.40 mV of `vcm` (ff_hot, at most 5 mV), which is their offset before the burst. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
 
 The drawn `gm` is 416.9 × 197.2 µm (82,227 µm²), drawn by `layout/gm.py` from the kit's PCells; `doc/gm_layout.png` shows it.
 
@@ -83,6 +83,7 @@ The project also needs ngspice, KLayout's Python module in `$PYTHON_EXE` (for th
 | `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of `build/gm/gm.gds` |
 | `make blocks` | runs the block benches `gm_dc`, `bias_op` and `dac_codes` at tt |
 | `make crossings` | runs the block benches and `ac` at the nine crossings of the note on the crossings (outside CI) |
+| `make plots` | draws the datasheet plots into `doc/` from `build/signoff/mahogany/spec`; `doc/plots.py FOLDER` reads another spec folder |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. Each bench's run time is in the note on bench run times.
 
@@ -96,5 +97,5 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. Each bench
 | `layout/` | `gm.py`, the script that draws `gm`; `rules.py`, our own measurement of LU.b and the wide-metal spacing; `plot.py`, which draws `doc/gm_layout.png` |
 | `signoff/` | the two configurations, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | pytest for `measure.py`, `rules.py` and the `gm_dc` replicas, their test inputs in `cases/`, and the planted faults in `faults/` |
-| `doc/` | the design review table, design notes and the layout plot |
+| `tests/` | pytest for `measure.py`, `rules.py`, `plots.py` and the `gm_dc` replicas, their test inputs in `cases/`, and the planted faults in `faults/` |
+| `doc/` | the design review table, design notes, the layout plot, and `plots.py` with the datasheet plots it draws (`plots.txt` names the runs they come from) |
