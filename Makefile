@@ -2,7 +2,7 @@ CONFIG := signoff/mahogany.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: sim test pending pytest gds rules signoff blocks crossings clean
+.PHONY: sim test pending pytest gds rules signoff blocks crossings plots clean
 
 GDS := build/gm/gm.gds
 
@@ -41,6 +41,10 @@ CROSSINGS := ss_cold_lowr,ss_cold_highv,ff_hot_lowv,ff_hot_highr,sf_hot,sf_cold,
 
 crossings: $(GDS)
 	signoff sim crossings/crossings.toml bias_op dac_codes gm_dc ac --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# Datasheet plots, from the spec folder of the last signoff run
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec

@@ -38,6 +38,7 @@ while code_index < 16
   echo "branch_ratio = $&branch_ratio"
   ac dec 50 1 100k
   let mag = db(v(outp)-v(outn))
+  wrdata response_code_{$&code_index}.txt mag
   meas ac dc_level find mag at=1
   meas ac peak_level max mag
   let peak_db = peak_level-dc_level

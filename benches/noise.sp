@@ -34,6 +34,8 @@ echo "iref_na = $&iref_na"
 let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
 echo "branch_ratio = $&branch_ratio"
 noise v(outp,outn) vdiff dec 20 5 500
+setplot noise1
+wrdata input_noise.txt inoise_spectrum
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"

@@ -1,0 +1,117 @@
+import os
+import shutil
+import struct
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import plots  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+GOOD = CASES / "plots"
+GARBLED = CASES / "plots_garbled"
+DRAWN = ["response_codes.png", "cutoff_code.png", "cutoff_temperature.png", "noise_density.png"]
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+@pytest.fixture
+def spec(tmp_path):
+    copy = tmp_path / "spec"
+    shutil.copytree(GOOD, copy)
+    return copy
+
+
+# readers
+
+def test_cutoffs_by_code():
+    values = plots.cutoffs_by_code(GOOD / "codes" / "tt")
+    assert len(values) == 16
+    assert values[0] == pytest.approx(90.4078)
+    assert values[8] == pytest.approx(857.355)
+    assert values[15] == pytest.approx(1526.58)
+
+
+def test_cutoffs_by_temperature():
+    temperatures, values = plots.cutoffs_by_temperature(GOOD / "drift" / "tt")
+    assert temperatures == [-40, -15, 0, 27, 50, 85]
+    assert values[0] == pytest.approx(841.107)
+    assert values[3] == pytest.approx(857.355)
+
+
+def test_corners_in_order(spec):
+    shutil.copytree(spec / "codes" / "ff_hot", spec / "codes" / "ss_cold")
+    assert [run.name for run in plots.corner_runs(spec, "codes")] == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_noise_density_read():
+    frequency, density = plots.read_pairs(GOOD / "noise" / "tt" / "input_noise.txt")
+    assert frequency == [5, 50, 500]
+    assert density[0] == pytest.approx(2.0220193311e-05)
+
+
+# whole script
+
+def test_draws_small_plots(spec, tmp_path, capsys):
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 0
+    for name in DRAWN:
+        path = tmp_path / name
+        assert png_size(path) == (640, 400)
+        assert path.stat().st_size < 80_000
+    assert not (tmp_path / "thd_level.png").exists()
+    assert "thd_level.png is not drawn" in capsys.readouterr().out
+    stamp = (tmp_path / "plots.txt").read_text().splitlines()
+    assert len(stamp) == 1
+    assert "doc/plots.py" in stamp[0] and str(spec) in stamp[0]
+
+
+def test_draws_thd_from_table(spec, tmp_path):
+    assert plots.main([str(spec), "--out", str(tmp_path), "--thd", str(CASES / "thd_level.csv")]) == 0
+    assert png_size(tmp_path / "thd_level.png") == (640, 400)
+    assert "thd_level.png" in (tmp_path / "plots.txt").read_text()
+
+
+def test_missing_response_fails(spec, tmp_path, capsys):
+    (spec / "codes" / "tt" / "response_code_11.txt").unlink()
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
+    assert "response_code_11.txt" in capsys.readouterr().err
+    assert not any(tmp_path.glob("*.png"))
+    assert not (tmp_path / "plots.txt").exists()
+
+
+def test_missing_spec_folder_fails(tmp_path):
+    assert plots.main([str(tmp_path / "nothing"), "--out", str(tmp_path)]) == 1
+
+
+def test_missing_noise_run_fails(spec, tmp_path):
+    shutil.rmtree(spec / "noise")
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
+
+
+def test_garbled_cutoff_line_fails(spec, tmp_path, capsys):
+    shutil.copy(GARBLED / "drift_run.log", spec / "drift" / "tt" / "run.log")
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_short_cutoff_line_fails(spec, tmp_path, capsys):
+    log = spec / "codes" / "ff_hot" / "run.log"
+    log.write_text(log.read_text().replace(' 1787.25"', '"'))
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
+    assert "expected 16" in capsys.readouterr().err
+
+
+def test_garbled_response_row_fails(spec, tmp_path):
+    shutil.copy(GARBLED / "response_code_3.txt", spec / "codes" / "tt" / "response_code_3.txt")
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
+
+
+def test_garbled_thd_table_fails(spec, tmp_path):
+    assert plots.main([str(spec), "--out", str(tmp_path), "--thd", str(GARBLED / "thd_level.csv")]) == 1
+    assert not any(tmp_path.glob("*.png"))
