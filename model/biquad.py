@@ -5,6 +5,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 from scipy.integrate import quad, solve_ivp
+from scipy.optimize import brentq
 
 from model import ModelError
 
@@ -28,7 +29,8 @@ RUNAWAY = 10.0
 
 @dataclass
 class Cell:
-    """One transconductor: i into outp = gm v + g3 v^3, Yi = gi + s ci, Yo = go + s co, S = white + flicker / f."""
+    """One transconductor: i into outp = gm (v - delay dv/dt) + g3 v^3, Yi = gi + s ci, Yo = go + s co,
+    S = white + flicker / f."""
 
     gm: float
     g3: float = 0.0
@@ -38,6 +40,7 @@ class Cell:
     co: float = 0.0
     white: float = 0.0
     flicker: float = 0.0
+    delay: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -47,6 +50,10 @@ class Cell:
     def current(self, v):
         """Differential output current at differential input v."""
         return self.gm * v + self.g3 * v**3
+
+    def forward(self, s):
+        """Small-signal transadmittance gm (1 - s delay) at complex s."""
+        return self.gm * (1 - s * self.delay)
 
     def slope(self, v):
         """Small-signal transconductance at differential input v."""
@@ -134,9 +141,9 @@ class Biquad:
         gm1, gm2, gm3, gm4 = self.cells
         s = np.asarray(s, dtype=complex)
         y = np.empty(s.shape + (2, 2), dtype=complex)
-        y[..., 0, 0] = gm2.gm + self.g1 + s * self.c1
-        y[..., 0, 1] = gm4.gm
-        y[..., 1, 0] = -gm3.gm
+        y[..., 0, 0] = gm2.forward(s) + self.g1 + s * self.c1
+        y[..., 0, 1] = gm4.forward(s)
+        y[..., 1, 0] = -gm3.forward(s)
         y[..., 1, 1] = self.g2 + s * self.c2
         return y
 
@@ -146,15 +153,20 @@ class Biquad:
 
     def response(self, f):
         """Transfer function V2 / Vin at frequencies f."""
-        return self.cells[0].gm * self.transimpedance(f)[..., 1, 0]
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.cells[0].forward(s) * self.transimpedance(f)[..., 1, 0]
 
     def coefficients(self):
         """Coefficients (a2, a1, a0) of the determinant a2 s^2 + a1 s + a0."""
         gm1, gm2, gm3, gm4 = self.cells
         g1 = gm2.gm + self.g1
-        a2 = self.c1 * self.c2
-        a1 = g1 * self.c2 + self.g2 * self.c1
-        a0 = g1 * self.g2 + gm3.gm * gm4.gm
+
+        # gm2's delay takes capacitance off node 1, the integrators' delays take damping off
+        c1 = self.c1 - gm2.gm * gm2.delay
+        loop = gm3.gm * gm4.gm
+        a2 = c1 * self.c2 + loop * gm3.delay * gm4.delay
+        a1 = g1 * self.c2 + self.g2 * c1 - loop * (gm3.delay + gm4.delay)
+        a0 = g1 * self.g2 + loop
         return a2, a1, a0
 
     def stable_coefficients(self):
@@ -179,11 +191,26 @@ class Biquad:
         a2, a1, a0 = self.stable_coefficients()
         return math.sqrt(a0 * a2) / a1
 
-    def cutoff(self):
-        """Frequency at which |H| is 3 dB under the DC gain."""
+    def second_order_cutoff(self):
+        """-3 dB frequency of the second-order section alone, from f0 and Q."""
         inverse = 2 - 1 / self.quality() ** 2
         x2 = (inverse + math.sqrt(inverse**2 + 4)) / 2
         return self.natural_frequency() * math.sqrt(x2)
+
+    def cutoff(self):
+        """Frequency at which |H| is 3 dB under the DC gain."""
+
+        # The delays add zeros far above the cutoff, so the second-order value brackets it.
+        estimate = self.second_order_cutoff()
+        level = abs(self.dc_gain()) / math.sqrt(2)
+
+        def excess(f):
+            return abs(complex(self.response(f))) - level
+
+        low, high = estimate / 2, estimate * 2
+        if not excess(low) > 0 > excess(high):
+            raise ModelError(f"no -3 dB point between {low:.4g} and {high:.4g} Hz")
+        return brentq(excess, low, high, xtol=1e-9 * estimate, rtol=1e-12, maxiter=200)
 
     # noise
 
@@ -193,7 +220,8 @@ class Biquad:
         if np.any(f <= 0):
             raise ModelError("noise frequencies must be positive")
         z = self.transimpedance(f)
-        output = sum(cell.gm**2 * cell.noise(f) * np.abs(z[..., 1, node]) ** 2
+        s = 2j * np.pi * f
+        output = sum(np.abs(cell.forward(s)) ** 2 * cell.noise(f) * np.abs(z[..., 1, node]) ** 2
                      for cell, node in zip(self.cells, OUTPUT_NODE))
         return output / np.abs(self.response(f)) ** 2
 
@@ -213,28 +241,39 @@ class Biquad:
 
     # distortion
 
+    def mass(self):
+        """Capacitance matrix of the state equations, in which the delays couple the nodes."""
+        gm1, gm2, gm3, gm4 = self.cells
+        return np.array([[self.c1 - gm2.gm * gm2.delay, -gm4.gm * gm4.delay],
+                         [gm3.gm * gm3.delay, self.c2]])
+
     def derivative(self, t, v, amplitude, frequency):
-        """Nonlinear state equations of the node voltages."""
+        """Nonlinear state equations of the node voltages, solved for dv/dt."""
         gm1, gm2, gm3, gm4 = self.cells
         v1, v2 = v
-        vin = amplitude * math.sin(2 * math.pi * frequency * t)
-        return [(gm1.current(vin) - gm2.current(v1) - gm4.current(v2) - self.g1 * v1) / self.c1,
-                (gm3.current(v1) - self.g2 * v2) / self.c2]
+        omega = 2 * math.pi * frequency
+        vin = amplitude * math.sin(omega * t)
+        slew = amplitude * omega * math.cos(omega * t)
+        currents = [gm1.current(vin) - gm1.gm * gm1.delay * slew - gm2.current(v1) - gm4.current(v2)
+                    - self.g1 * v1,
+                    gm3.current(v1) - self.g2 * v2]
+        return np.linalg.solve(self.mass(), currents)
 
     def jacobian(self, t, v, amplitude, frequency):
         """Jacobian of the state equations."""
         gm1, gm2, gm3, gm4 = self.cells
         v1, v2 = v
-        return [[-(gm2.slope(v1) + self.g1) / self.c1, -gm4.slope(v2) / self.c1],
-                [gm3.slope(v1) / self.c2, -self.g2 / self.c2]]
+        slopes = [[-(gm2.slope(v1) + self.g1), -gm4.slope(v2)],
+                  [gm3.slope(v1), -self.g2]]
+        return np.linalg.solve(self.mass(), slopes)
 
     def time_constant(self):
         """Decay time of the slowest pole."""
         poles = np.roots(self.stable_coefficients())
         return 1 / np.min(-poles.real)
 
-    def thd(self, amplitude, frequency):
-        """THD ratio of V2 for Vin = amplitude sin(2 pi f t), harmonics 2 to 9."""
+    def steady_state(self, amplitude, frequency):
+        """V2 over the last whole periods of Vin = amplitude sin(2 pi f t), or None if it runs away."""
         if not (math.isfinite(amplitude) and math.isfinite(frequency) and amplitude > 0 and frequency > 0):
             raise ModelError(f"tone of {amplitude} V at {frequency} Hz")
         period = 1 / frequency
@@ -254,10 +293,17 @@ class Biquad:
                              args=(amplitude, frequency), jac=self.jacobian, events=runaway,
                              rtol=1e-10, atol=1e-15)
         if solution.status == 1:
-            return math.inf
+            return None
         if solution.status != 0:
             raise ModelError(f"THD run at {amplitude} V, {frequency} Hz: {solution.message}")
-        return distortion(harmonics(solution.y[1], MEASURED_PERIODS))
+        return solution.y[1]
+
+    def thd(self, amplitude, frequency):
+        """THD ratio of V2 for Vin = amplitude sin(2 pi f t), harmonics 2 to 9."""
+        output = self.steady_state(amplitude, frequency)
+        if output is None:
+            return math.inf
+        return distortion(harmonics(output, MEASURED_PERIODS))
 
     def max_amplitude(self, frequency, thd_db=-40.0):
         """Largest peak input whose THD is still thd_db."""

@@ -77,3 +77,16 @@ def noise_density(f, s):
     rows = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
     (white, flicker), _ = nnls(rows, np.ones_like(f))
     return white, flicker
+
+
+def excess_delay(f, y):
+    """Delay tau of y = g (1 - j 2 pi f tau), the excess phase of a transadmittance."""
+    f, y = samples(f, y, 2, complex)
+    if f[0] <= 0:
+        raise ModelError("frequencies must be positive")
+    if np.any(np.abs(y.imag) >= np.abs(y.real)):
+        raise ModelError("45 degrees or more of excess phase in the band")
+
+    # Im y / Re y = -omega tau, fitted through the origin
+    omega = 2 * np.pi * f
+    return -np.sum(omega * y.imag / y.real) / np.sum(omega**2)

@@ -1,11 +1,9 @@
 """ngspice runs for the model: the gm cell over its codes, the capacitors and the transistor filter."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -236,6 +234,7 @@ class CellRecord:
     code: int
     dc: Transfer
     input: Admittance
+    forward: Admittance
     output: Admittance
     noise: Noise
     iref: float
@@ -291,12 +290,12 @@ def characterise_cell(directory, header, netlist, vdd, reference=None):
         # i(vshort) flows from outp through the short, so it is the current the cell drives into outp.
         i = np.concatenate([i_down[:0:-1], i_up])
 
-        # input admittance per volt of differential input
+        # input admittance and transadmittance per volt of differential input
         path = directory / f'short_input_{code}.txt'
-        f_input, (i_meter,) = read_wrdata(path, ['i(vmeter)'])
+        f_input, (i_meter, i_short) = read_wrdata(path, ['i(vmeter)', 'i(vshort)'])
         check_scale(path, f_input, admittance_grid)
-        if not np.iscomplexobj(i_meter):
-            raise ModelError(f'{path}: i(vmeter) is not complex')
+        if not (np.iscomplexobj(i_meter) and np.iscomplexobj(i_short)):
+            raise ModelError(f'{path}: i(vmeter) or i(vshort) is not complex')
 
         # output admittance, current into outp over the differential output voltage
         path = directory / f'free_output_{code}.txt'
@@ -313,6 +312,7 @@ def characterise_cell(directory, header, netlist, vdd, reference=None):
             raise ModelError(f'{path}: inoise_spectrum is not a positive real density')
 
         records.append(CellRecord(code=code, dc=Transfer(v=v, i=i), input=Admittance(f=f_input, y=i_meter),
+                                  forward=Admittance(f=f_input, y=i_short),
                                   output=Admittance(f=f_output, y=1 / v_out),
                                   noise=Noise(f=f_noise, density=spectrum ** 2), iref=iref, branch_ratio=ratio))
     return records
@@ -503,55 +503,3 @@ def filter_response(directory, header, netlist, biquad_path, code=8, reference=N
         raise ModelError(f'{path}: the response is zero at some frequency')
     return FilterResponse(f=f, h=h, fc=cutoff(f, h), gain_db=float(20 * np.log10(np.abs(h[0]))),
                           iref=iref, branch_ratio=ratio)
-
-
-# Bench entry
-
-def main():
-    try:
-        directory = Path(os.environ['SIGNOFF_DIR'])
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        vdd = float(os.environ['SIGNOFF_VDD'])
-    except (KeyError, ValueError) as error:
-        print(f'model: environment of signoff incomplete: {error}', file=sys.stderr)
-        return 1
-    biquad = ROOT / 'design' / 'biquad.sp'
-
-    try:
-        records = characterise_cell(directory, header, netlist, vdd)
-        parts = capacitors(directory, header, biquad)
-        response = filter_response(directory, header, netlist, biquad)
-    except ModelError as error:
-        print(f'model: {error}', file=sys.stderr)
-        return 1
-
-    # Currents are those of one output pin, so gm here is half the gm_dc figure, which
-    # takes the difference of the two output currents.
-    figures = {}
-    for code in (0, 8, 15):
-        dc = records[code].dc
-        centre = int(np.flatnonzero(dc.v == 0)[0])
-        figures[f'gm{code}_ns'] = (dc.i[centre + 1] - dc.i[centre - 1]) / (dc.v[centre + 1] - dc.v[centre - 1]) * 1e9
-
-    middle = records[8]
-    omega = 2 * math.pi * middle.input.f[0]
-    figures['go8_ns'] = middle.output.y[0].real * 1e9
-    figures['co8_pf'] = middle.output.y[0].imag / omega * 1e12
-    figures['gi8_ps'] = middle.input.y[0].real * 1e12
-    figures['ci8_pf'] = middle.input.y[0].imag / omega * 1e12
-    figures['noise8_100hz_uv2_hz'] = middle.noise.density[np.argmin(np.abs(middle.noise.f - 100))] * 1e12
-    figures['iref_cell_na'] = middle.iref * 1e9
-    for instance, _, _, farads in parts:
-        figures[f'c_{instance}_pf'] = farads * 1e12
-    figures['fc8_hz'] = response.fc
-    figures['gain8_db'] = response.gain_db
-    figures['iref_na'] = response.iref * 1e9
-    figures['branch_ratio'] = response.branch_ratio
-    for name, value in figures.items():
-        print(f'{name} = {value:.6g}')
-    return 0
-
-
-if __name__ == '__main__':
-    sys.exit(main())

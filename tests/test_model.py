@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import ModelError  # noqa: E402
 from model.biquad import Biquad, Cell, distortion, harmonics, node_capacitances, static_thd  # noqa: E402
-from model.fit import admittance, noise_density, transconductance  # noqa: E402
+from model.fit import admittance, excess_delay, noise_density, transconductance  # noqa: E402
 
 # pytest's default absolute tolerance of 1e-12 would pass any capacitance or noise density
 approx = functools.partial(pytest.approx, abs=0)
@@ -346,3 +346,88 @@ def test_noise_density_rejects_repeated_frequency():
 def test_admittance_rejects_text():
     with pytest.raises(ModelError):
         admittance([1.0, 10.0, "100"], [1e-9, 1e-9, "x"])
+
+
+# excess delay of the transconductance
+
+TAU = 3e-6
+
+
+def delayed(gm=GM, tau=TAU, **parasitics):
+    return Cell(gm, delay=tau, **parasitics)
+
+
+def test_delay_coefficients_are_the_determinant():
+    cells = [delayed(tau=1e-6), delayed(gm=400e-9, tau=2e-6), delayed(gm=500e-9, tau=3e-6),
+             delayed(gm=300e-9, tau=4e-6, go=1e-9, co=0.7e-12)]
+    biquad = Biquad(cells, C1, C2)
+    a2, a1, a0 = biquad.coefficients()
+    for s in (2j * math.pi * 100, 2j * math.pi * 3e3, -5e3 + 2e4j):
+        y = biquad.matrix(s)
+        determinant = y[0, 0] * y[1, 1] - y[0, 1] * y[1, 0]
+        assert a2 * s**2 + a1 * s + a0 == approx(determinant, rel=1e-12)
+
+
+def test_delay_raises_q_by_hand():
+    # equal cells, no losses: a2 = (C1 - gm tau) C2 + gm^2 tau^2, a1 = gm C2 - 2 gm^2 tau, a0 = gm^2
+    gm, c1, c2 = 232e-9, 30e-12, 60e-12
+    biquad = Biquad([delayed(gm)] * 4, c1, c2)
+    a2 = (c1 - gm * TAU) * c2 + gm**2 * TAU**2
+    a1 = gm * c2 - 2 * gm**2 * TAU
+    assert biquad.quality() == approx(math.sqrt(gm**2 * a2) / a1, rel=1e-12)
+    assert biquad.quality() == approx(0.715553, rel=1e-5)
+    assert biquad.natural_frequency() == approx(math.sqrt(gm**2 / a2) / (2 * math.pi), rel=1e-12)
+
+    # the opposite sign of delay would lower Q
+    assert Biquad([delayed(gm, -TAU)] * 4, c1, c2).quality() < 1 / math.sqrt(2)
+
+
+def test_cutoff_with_delay_against_search():
+    biquad = Biquad([delayed(232e-9, 20e-6)] * 4, 30e-12, 60e-12)
+    level = abs(biquad.dc_gain()) / math.sqrt(2)
+    found = brentq(lambda f: abs(complex(biquad.response(f))) - level, 100, 5000, xtol=1e-9)
+    assert biquad.cutoff() == approx(found, rel=1e-8)
+
+    # the zeros of the delays move it off the second-order value
+    assert biquad.cutoff() != approx(biquad.second_order_cutoff(), rel=1e-4)
+
+
+def test_steady_state_follows_response_with_delay():
+    biquad = Biquad([delayed(232e-9, 20e-6, go=1e-9)] * 4, 30e-12, 60e-12)
+    tone = biquad.cutoff()
+    amplitude = 1e-3
+    output = biquad.steady_state(amplitude, tone)
+    periods = 2
+    spectrum = np.fft.rfft(output)
+    fundamental = 2 * spectrum[periods] / output.size
+
+    # sin input: the complex amplitude of the output is H times that of the input, -j A
+    expected = complex(biquad.response(tone)) * (-1j * amplitude)
+    assert abs(fundamental) == approx(abs(expected), rel=1e-5)
+    assert np.angle(fundamental / expected) == pytest.approx(0, abs=1e-4)
+
+
+def test_excess_delay_fit():
+    f = np.geomspace(10, 2e3, 25)
+    y = 232e-9 * (1 - 2j * math.pi * f * TAU)
+    assert excess_delay(f, y) == approx(TAU, rel=1e-9)
+    assert excess_delay(f, -y) == approx(TAU, rel=1e-9)
+    assert excess_delay(f, np.conj(y)) == approx(-TAU, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["nan", "length", "order", "zero", "phase"])
+def test_excess_delay_rejects_garbage(case):
+    f = np.geomspace(10, 2e3, 25)
+    y = 232e-9 * (1 - 2j * math.pi * f * TAU)
+    if case == "nan":
+        y[3] = np.nan
+    elif case == "length":
+        f = f[:-1]
+    elif case == "order":
+        f = f[::-1]
+    elif case == "zero":
+        f = f - 10
+    elif case == "phase":
+        y = 1j * y
+    with pytest.raises(ModelError):
+        excess_delay(f, y)

@@ -146,6 +146,10 @@ def test_cell_admittances(records):
         assert np.allclose(record.output.y.real, 1e-9, rtol=1e-2, atol=0)
         assert np.allclose(record.output.y.imag / omega, 2e-12, rtol=1e-2, atol=0)
 
+        # transadmittance, current into outp per volt of input, with no excess phase
+        assert np.allclose(record.forward.y.real, toy_gm(record.code), rtol=1e-2, atol=0)
+        assert np.all(np.abs(record.forward.y.imag) < 1e-6 * toy_gm(record.code))
+
 
 def test_cell_noise(records):
     for record in (records[0], records[15]):

@@ -75,7 +75,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 
   ac dec {{points}} {{ac_start}} {{ac_stop}}
-  wrdata short_input_{$c}.txt i(vmeter)
+  wrdata short_input_{$c}.txt i(vmeter) i(vshort)
   destroy all
 
   noise v(sense) vdiff dec {{points}} {{noise_start}} {{noise_stop}}
