@@ -39,8 +39,8 @@ echo "glitch_mv = $&glitch_mv"
 echo "shift_mv = $&shift_mv"
 
 * settle_ms is read from this record by measure.py, in a band of 1% of the final shift or
-* 0.1 mV, whichever is larger. The gain hardly moves with the code, so the shift is well under
-* a millivolt and the 0.1 mV floor is the band. A 1% band would sit at the solver's accuracy.
+* 10 uV (0.02% of the input), whichever is larger. The gain hardly moves with the code, so
+* the shift is under 0.1 mV and the 10 uV floor is the band.
 wrdata codestep.txt vd
 .endc
 .end

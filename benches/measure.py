@@ -144,7 +144,7 @@ def common_mode_error_mv(path, period):
     return 1e3 * max(np.max(np.abs(n1_cm[last] - vcm[last])), np.max(np.abs(out_cm[last] - vcm[last])))
 
 
-def code_settle_ms(path, edge, floor=0.1e-3, fraction=0.01):
+def code_settle_ms(path, edge, floor=10e-6, fraction=0.01):
     """Time from the code edge until the output stays within 1% of its shift, or the floor if larger."""
     t, columns = load_wrdata(path)
     if len(columns) != 1:

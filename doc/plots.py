@@ -150,7 +150,20 @@ def save(figure, path, spec):
     image.save(path, optimize=True, pnginfo=info)
 
 
-def read_all(spec, thd):
+def transistor_thd(spec, corner):
+    """THD of the thd bench (100 mVpp at 100 Hz, code 8) at a corner."""
+    log = spec / "thd" / corner / "post.log"
+    match = printed_line(log, r"^thd_db = (.*)$")
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise PlotError(f"{log}: garbled figure: {match[1][:60]}")
+    if not (math.isfinite(value) and value < 0):
+        raise PlotError(f"{log}: THD of {value} dB")
+    return value
+
+
+def read_all(spec):
     """Every input, read before anything is drawn, so a bad one leaves the old plots in place."""
     if not spec.is_dir():
         raise PlotError(f"no spec folder {spec}")
@@ -163,8 +176,8 @@ def read_all(spec, thd):
     if any(value <= 0 for value in density):
         raise PlotError(f"{spec}/noise/tt/input_noise.txt holds a density that is not positive")
     data["noise"] = frequency, density
-    if thd:
-        data["thd"] = read_thd_csv(thd)
+    data["thd"] = [(run.name, read_thd_csv(run / "model_thd_level.csv"), transistor_thd(spec, run.name))
+                   for run in corner_runs(spec, "model")]
     return data
 
 
@@ -213,10 +226,18 @@ def plot_noise(noise, path, spec):
     save(figure, path, spec)
 
 
-def plot_thd_level(table, path, spec, source):
-    levels, distortion = table
-    figure, axes = new_figure("THD against input level, 100 Hz, code 8", f"from {source.name}")
-    axes.plot(levels, distortion, marker="o", markersize=3, linewidth=1)
+def plot_thd_level(curves, path, spec):
+    corners = ", ".join(name for name, _, _ in curves)
+    figure, axes = new_figure("THD against input level, 100 Hz, code 8",
+                              f"lines: bench model; points: bench thd at 100 mVpp; corners {corners}")
+    for name, (levels, distortion), transistor in curves:
+        line, = axes.semilogx(levels, distortion, linewidth=1, label=name)
+        axes.plot([100], [transistor], marker="o", markersize=4, color=line.get_color())
+    axes.axhline(-40, color="0.5", linewidth=0.8, linestyle="--")
+    plain = matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}")
+    axes.xaxis.set_major_formatter(plain)
+    axes.xaxis.set_minor_formatter(plain)
+    axes.legend(fontsize=8)
     axes.set_xlabel("Input level (mVpp differential)")
     axes.set_ylabel("THD (dB)")
     save(figure, path, spec)
@@ -232,27 +253,23 @@ def shown(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a signoff spec folder.")
     parser.add_argument("spec", nargs="?", default=ROOT / "build/signoff/mahogany/spec", type=Path)
-    parser.add_argument("--thd", type=Path, help="CSV of level_mvpp and thd_db for thd_level.png")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
 
     try:
-        data = read_all(args.spec, args.thd)
+        data = read_all(args.spec)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
     spec = shown(args.spec)
-    drawn = ["response_codes.png", "cutoff_code.png", "cutoff_temperature.png", "noise_density.png"]
+    drawn = ["response_codes.png", "cutoff_code.png", "cutoff_temperature.png", "noise_density.png",
+             "thd_level.png"]
     plot_response(data["response"], args.out / drawn[0], spec)
     plot_cutoff_code(data["cutoff_code"], args.out / drawn[1], spec)
     plot_cutoff_temperature(data["cutoff_temperature"], args.out / drawn[2], spec)
     plot_noise(data["noise"], args.out / drawn[3], spec)
-    if args.thd:
-        drawn.append("thd_level.png")
-        plot_thd_level(data["thd"], args.out / drawn[4], spec, args.thd)
-    else:
-        print("plots: no THD table given (--thd), so thd_level.png is not drawn")
+    plot_thd_level(data["thd"], args.out / drawn[4], spec)
 
     today = datetime.date.today().isoformat()
     (args.out / "plots.txt").write_text(f"{', '.join(drawn[:-1])} and {drawn[-1]} are drawn by doc/plots.py from {spec} on {today}.\n")

@@ -108,7 +108,7 @@ def main():
     write_csv(os.path.join(directory, "model_codes.csv"), rows)
 
     # THD against input level at code 8, tone of the thd bench
-    levels = [{"vpp_mv": 2e3 * level, "thd_db": 20 * math.log10(filters[CODE].thd(level, THD_TONE))}
+    levels = [{"level_mvpp": 2e3 * level, "thd_db": 20 * math.log10(filters[CODE].thd(level, THD_TONE))}
               for level in THD_LEVELS]
     write_csv(os.path.join(directory, "model_thd_level.csv"), levels)
     thd8 = 20 * math.log10(filters[CODE].thd(0.05, THD_TONE))

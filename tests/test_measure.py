@@ -188,7 +188,7 @@ def test_overdrive_command_line(tmp_path, monkeypatch, capsys):
 
 # settling after a code change
 
-@pytest.mark.parametrize("shift, band", [(0.05, 0.5e-3), (-0.05, 0.5e-3), (1e-3, 0.1e-3)])
+@pytest.mark.parametrize("shift, band", [(0.05, 0.5e-3), (-0.05, 0.5e-3), (1e-3, 10e-6), (0.1e-3, 10e-6)])
 def test_code_settle_band(tmp_path, shift, band):
     tau = 2e-3
     t = uneven_time(25e-3, 10000)
@@ -200,7 +200,7 @@ def test_code_settle_band(tmp_path, shift, band):
 
 def test_code_settle_inside_the_floor_is_zero(tmp_path):
     t = uneven_time(25e-3, 2000)
-    output = 0.05 + np.where(t < 1e-3, 0.0, 0.05e-3)
+    output = 0.05 + np.where(t < 1e-3, 0.0, 5e-6)
     write(tmp_path / "codestep.txt", t, output)
     assert measure.code_settle_ms(str(tmp_path / "codestep.txt"), 1e-3) == pytest.approx(0.0, abs=0.02)
 

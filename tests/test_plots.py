@@ -12,7 +12,7 @@ import plots  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "plots"
 GARBLED = CASES / "plots_garbled"
-DRAWN = ["response_codes.png", "cutoff_code.png", "cutoff_temperature.png", "noise_density.png"]
+DRAWN = ["response_codes.png", "cutoff_code.png", "cutoff_temperature.png", "noise_density.png", "thd_level.png"]
 
 
 def png_size(path):
@@ -58,23 +58,27 @@ def test_noise_density_read():
 
 # whole script
 
-def test_draws_small_plots(spec, tmp_path, capsys):
+def test_draws_small_plots(spec, tmp_path):
     assert plots.main([str(spec), "--out", str(tmp_path)]) == 0
     for name in DRAWN:
         path = tmp_path / name
         assert png_size(path) == (640, 400)
         assert path.stat().st_size < 80_000
-    assert not (tmp_path / "thd_level.png").exists()
-    assert "thd_level.png is not drawn" in capsys.readouterr().out
     stamp = (tmp_path / "plots.txt").read_text().splitlines()
     assert len(stamp) == 1
     assert "doc/plots.py" in stamp[0] and str(spec) in stamp[0]
 
 
-def test_draws_thd_from_table(spec, tmp_path):
-    assert plots.main([str(spec), "--out", str(tmp_path), "--thd", str(CASES / "thd_level.csv")]) == 0
-    assert png_size(tmp_path / "thd_level.png") == (640, 400)
-    assert "thd_level.png" in (tmp_path / "plots.txt").read_text()
+def test_thd_table_and_transistor_point():
+    levels, distortion = plots.read_thd_csv(GOOD / "model" / "tt" / "model_thd_level.csv")
+    assert levels[0] == 20 and distortion[0] == -60
+    assert levels[-1] == 400 and distortion[-1] == -30
+    assert plots.transistor_thd(GOOD, "tt") == -49.4413
+
+
+def test_missing_transistor_thd_fails(spec, tmp_path):
+    shutil.rmtree(spec / "thd")
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
 
 
 def test_missing_response_fails(spec, tmp_path, capsys):
@@ -113,5 +117,6 @@ def test_garbled_response_row_fails(spec, tmp_path):
 
 
 def test_garbled_thd_table_fails(spec, tmp_path):
-    assert plots.main([str(spec), "--out", str(tmp_path), "--thd", str(GARBLED / "thd_level.csv")]) == 1
+    shutil.copy(GARBLED / "thd_level.csv", spec / "model" / "tt" / "model_thd_level.csv")
+    assert plots.main([str(spec), "--out", str(tmp_path)]) == 1
     assert not any(tmp_path.glob("*.png"))
