@@ -205,6 +205,17 @@ Review of the plan for the drawn cell
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - The fault that must move a figure of the model had no row to fail. ``model`` compares
+       the model with the transistors, so a slip that both see (a DAC base device of 0.75 µm
+       typed as 0.5 µm) moves both and cancels. Once ``gm`` is drawn, a patch to its
+       schematic changes nothing that is simulated.
+     - critical
+     - A row of our own on a figure that only the model makes, the smallest dynamic range
+       over the 16 codes, and a slip in ``biquad``, which is still a schematic. The planted
+       fault ties both halves of C2 from the outputs to ``vss``.
+     - ``dynamic_range`` (``model.dr_min_db`` at least 48 dB, every corner) and the fault
+       ``c2_halves_grounded``, which takes it to 45.1 dB at ff_cold and 47.2 dB at tt.
    * - P2
      - ``gm_stability`` read on voltage would pass a ringing loop. In the gm2 position an
        80 kHz ring with 70% overshoot in current shows as about 1% on the output voltage.
@@ -219,6 +230,13 @@ Review of the plan for the drawn cell
      - Scaled copies of I1 and I2 keep the followers' W/L scaled with their current, and
        the budget of each lever is worked in the note on the translinear gain.
      - ``reach_low``, ``reach_high``, ``power``, ``branch_floor``, ``gm_stability``.
+   * - P4
+     - The model would take the typical MIM density at every corner. At ss_hot (wcs, +10%
+       capacitance) its cutoff would come out about 10% high, against the 3% of ``model``.
+     - major
+     - The model measures every capacitor of ``biquad`` and its wire loads in a small
+       ``.ac`` run through the corner's models, in the same bench.
+     - ``model`` at the five corners.
    * - P5
      - A patch to the layout script leaves the built GDS unchanged unless the fault
        rebuilds it, and a swapped pair of fingers keeps every net, so nothing catches it.

@@ -32,7 +32,8 @@ DELAY_TOP = 2e3
 
 NOISE_LOW = 5.0
 THD_TONE = 100.0
-THD_LEVELS = np.geomspace(0.02, 0.4, 13)
+# peak levels of the THD plot, up to twice the cubic's fit window
+THD_LEVELS = np.geomspace(0.02, 0.2, 11)
 
 
 def environment(name):
@@ -110,6 +111,8 @@ def main():
     # THD against input level at code 8, tone of the thd bench
     levels = [{"level_mvpp": 2e3 * level, "thd_db": 20 * math.log10(filters[CODE].thd(level, THD_TONE))}
               for level in THD_LEVELS]
+    if not all(math.isfinite(row["thd_db"]) for row in levels):
+        raise ModelError("the THD sweep of code 8 runs away inside its range")
     write_csv(os.path.join(directory, "model_thd_level.csv"), levels)
     thd8 = 20 * math.log10(filters[CODE].thd(0.05, THD_TONE))
 

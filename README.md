@@ -94,8 +94,9 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. Each bench
 | `design/` | one hand-written ngspice subcircuit a file: `gm`, `bias`, `dac` and the top level `biquad` |
 | `benches/` | plain ngspice decks, one a bench, and `measure.py` for the transient figures |
 | `benches/block/` | block benches of `gm`, `bias` and `dac` |
+| `model/` | the Python model (`fit.py`, `biquad.py`), the ngspice runs it fits to (`spice.py` and its decks in `decks/`), and `bench.py`, the command bench `model` |
 | `layout/` | `gm.py`, the script that draws `gm`; `rules.py`, our own measurement of LU.b and the wide-metal spacing; `plot.py`, which draws `doc/gm_layout.png` |
 | `signoff/` | the two configurations, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | pytest for `measure.py`, `rules.py`, `plots.py` and the `gm_dc` replicas, their test inputs in `cases/`, and the planted faults in `faults/` |
-| `doc/` | the design review table, design notes, the layout plot, and `plots.py` with the datasheet plots it draws (`plots.txt` names the runs they come from) |
+| `tests/` | pytest for `measure.py`, `rules.py`, `plots.py`, the model and the `gm_dc` replicas, their test inputs in `cases/`, and the planted faults in `faults/` |
+| `doc/` | the datasheet, the design review table, design notes, and `plots.py` with the datasheet plots it draws (`plots.txt` names the run they come from); `gm_layout.png` is drawn by `layout/plot.py` |
