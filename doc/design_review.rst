@@ -215,7 +215,8 @@ Review of the plan for the drawn cell
        over the 16 codes, and a slip in ``biquad``, which is still a schematic. The planted
        fault ties both halves of C2 from the outputs to ``vss``.
      - ``dynamic_range`` (``model.dr_min_db`` at least 48 dB, every corner) and the fault
-       ``c2_halves_grounded``, which takes it to 45.1 dB at ff_cold and 47.2 dB at tt.
+       ``c2_halves_grounded``, which takes it under 48 dB at four of the five corners
+       (45.1 dB at ff_cold in the fault run of ``signoff run`` of commit c051225).
    * - P2
      - ``gm_stability`` read on voltage would pass a ringing loop. In the gm2 position an
        80 kHz ring with 70% overshoot in current shows as about 1% on the output voltage.

@@ -150,6 +150,24 @@ def save(figure, path, spec):
     image.save(path, optimize=True, pnginfo=info)
 
 
+def model_cutoffs(run):
+    """The model's cutoff at each code, from its table."""
+    path = run / "model_codes.csv"
+    if not path.is_file():
+        raise PlotError(f"no file {path}")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if len(rows) != CODES or "fc_hz" not in rows[0]:
+        raise PlotError(f"{path}: expected {CODES} rows with the column fc_hz")
+    try:
+        values = [float(row["fc_hz"]) for row in rows]
+    except (TypeError, ValueError):
+        raise PlotError(f"{path}: garbled cutoff")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise PlotError(f"{path}: a cutoff that is not positive")
+    return values
+
+
 def transistor_thd(spec, corner):
     """THD of the thd bench (100 mVpp at 100 Hz, code 8) at a corner."""
     log = spec / "thd" / corner / "post.log"
@@ -170,7 +188,8 @@ def read_all(spec):
     data = {}
     run = typical_run(spec, "codes")
     data["response"] = [read_pairs(run / f"response_code_{code}.txt") for code in range(CODES)]
-    data["cutoff_code"] = [(run.name, cutoffs_by_code(run)) for run in corner_runs(spec, "codes")]
+    data["cutoff_code"] = [(run.name, cutoffs_by_code(run), model_cutoffs(spec / "model" / run.name))
+                           for run in corner_runs(spec, "codes")]
     data["cutoff_temperature"] = cutoffs_by_temperature(typical_run(spec, "drift"))
     frequency, density = read_pairs(typical_run(spec, "noise") / "input_noise.txt")
     if any(value <= 0 for value in density):
@@ -195,9 +214,11 @@ def plot_response(curves, path, spec):
 
 
 def plot_cutoff_code(cutoffs, path, spec):
-    figure, axes = new_figure("Cutoff against code", f"bench codes, corners {', '.join(name for name, _ in cutoffs)}")
-    for name, values in cutoffs:
-        axes.plot(range(CODES), values, marker="o", markersize=3, linewidth=1, label=name)
+    corners = ", ".join(name for name, _, _ in cutoffs)
+    figure, axes = new_figure("Cutoff against code", f"points: bench codes; dashed: bench model; corners {corners}")
+    for name, values, model in cutoffs:
+        line, = axes.plot(range(CODES), values, marker="o", markersize=3, linewidth=1, label=name)
+        axes.plot(range(CODES), model, linestyle="--", linewidth=0.8, color=line.get_color())
     axes.set_xlabel("Code")
     axes.set_ylabel("Cutoff (Hz)")
     axes.set_xticks(range(CODES))
@@ -234,9 +255,10 @@ def plot_thd_level(curves, path, spec):
         line, = axes.semilogx(levels, distortion, linewidth=1, label=name)
         axes.plot([100], [transistor], marker="o", markersize=4, color=line.get_color())
     axes.axhline(-40, color="0.5", linewidth=0.8, linestyle="--")
-    plain = matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}")
-    axes.xaxis.set_major_formatter(plain)
-    axes.xaxis.set_minor_formatter(plain)
+    axes.set_xticks([20, 50, 100, 200, 500])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlim(min(min(levels) for _, (levels, _), _ in curves), max(max(levels) for _, (levels, _), _ in curves))
     axes.legend(fontsize=8)
     axes.set_xlabel("Input level (mVpp differential)")
     axes.set_ylabel("THD (dB)")

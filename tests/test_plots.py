@@ -50,6 +50,27 @@ def test_corners_in_order(spec):
     assert [run.name for run in plots.corner_runs(spec, "codes")] == ["tt", "ss_cold", "ff_hot"]
 
 
+def test_model_cutoffs_read():
+    values = plots.model_cutoffs(GOOD / "model" / "tt")
+    assert len(values) == 16
+    assert values[0] == pytest.approx(89.2566)
+    assert values[8] == pytest.approx(848.938)
+
+
+def test_model_cutoffs_garbled_fails(spec):
+    table = spec / "model" / "tt" / "model_codes.csv"
+    table.write_text(table.read_text().replace("848.938", "8x8.938"))
+    with pytest.raises(plots.PlotError):
+        plots.model_cutoffs(spec / "model" / "tt")
+
+
+def test_model_cutoffs_short_table_fails(spec):
+    table = spec / "model" / "tt" / "model_codes.csv"
+    table.write_text("".join(table.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(plots.PlotError):
+        plots.model_cutoffs(spec / "model" / "tt")
+
+
 def test_noise_density_read():
     frequency, density = plots.read_pairs(GOOD / "noise" / "tt" / "input_noise.txt")
     assert frequency == [5, 50, 500]

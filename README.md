@@ -34,7 +34,7 @@ Each transconductor is a gate-driven, source-degenerated PMOS pair in weak inver
 
 ## Results
 
-The filter's figures below are from `signoff run signoff/mahogany.toml -j 7` of commit f2037d2, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing. In every filter row the four transconductors are the netlist extracted from the drawn `gm` cell (Magic, with wiring capacitance), while `bias` and `dac` are still simulated from their schematics (`signoff` prints these rows as "on the schematic" for that reason). `gm_stability` is from `signoff run signoff/gm.toml -j 7` of the same commit, on the extracted cell alone (SIGNOFF PASS: zero DRC errors, LVS match).
+The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with every row, the dynamic range at each code, the special cases and the plots. The filter's figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 7` of commit c051225, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing. In every filter row the four transconductors are the netlist extracted from the drawn `gm` cell (Magic, with wiring capacitance), while `bias` and `dac` are still simulated from their schematics (`signoff` prints these rows as "on the schematic" for that reason). `gm_stability` is from `signoff run signoff/gm.toml -j 7` of commit 7459282, whose `gm` is the same, on the extracted cell alone (SIGNOFF PASS: zero DRC errors, LVS match).
 
 | Row | Specification | tt | Worst corner |
 |---|---|---|---|
@@ -54,9 +54,9 @@ The filter's figures below are from `signoff run signoff/mahogany.toml -j 7` of 
 | common-mode step overshoot | at most 20% | 0.31% | 1.56% (ss_cold) |
 | output offset sigma (stretch) | at most 5 mV | 6.37 mV (missed) | tt only |
 | `gm_stability`, extracted cell alone, codes 0 and 15 | at most 20% | 15.6% | 18.6% (ff_cold) |
-| model cutoff against the transistors | at most 3% | not built | |
+| model cutoff against the transistors, code 8 | at most 3% | 0.98% | 1.39% (ff_hot) |
 
-Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. The overdrive rows came later and were run with `signoff sim` at the five corners on the same netlists. After three periods of 1 Vpp differential at 100 Hz, code 8, the output returns to within 0.5 mV of the undisturbed run in 0.99 to 1.92 ms (ss_hot, at most 3 ms), and the common modes of n1 and of the outputs are then within 2.40 mV of `vcm` (ff_hot, at most 5 mV), which is their offset before the burst. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
+Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV), smallest dynamic range of the model over the 16 codes 49.3 dB (ff_cold, at least 48). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. After three periods of 1 Vpp differential at 100 Hz, code 8, the output returns to within 0.5 mV of the undisturbed run in 0.99 to 1.92 ms (ss_hot, at most 3 ms), and the common modes of n1 and of the outputs are then within 2.40 mV of `vcm` (ff_hot, at most 5 mV), which is their offset before the burst. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
 
 The drawn `gm` is 416.9 × 197.2 µm (82,227 µm²), drawn by `layout/gm.py` from the kit's PCells; `doc/gm_layout.png` shows it.
 

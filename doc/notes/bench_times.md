@@ -27,6 +27,10 @@ The times below are from `signoff run signoff/mahogany.toml -j 7` of commit f203
 
 `overdrive` runs two transients of 50 ms from the operating point, one with the 1 Vpp burst and one without, which serves as the reference for the recovery. It was timed with `signoff sim signoff/mahogany.toml overdrive --corner CORNER -j 1`, one corner at a time beside one other `ngspice` run. A run took 157 s at tt, 155 s at ss_cold, 109 s at ss_hot, 156 s at ff_cold and 143 s at ff_hot. At tt the transient with the burst took 91 s and the reference 61 s. The record cannot be much shorter, because the common mode is read over the last period and that period must start after the 3 ms that the recovery row allows.
 
+## The model bench
+
+`model` simulates one extracted `gm` at the 16 codes (two decks), the capacitors and the filter at code 8, then fits and solves the model. In `signoff run signoff/mahogany.toml -j 7` of commit c051225 its five runs took 2.0 to 2.5 minutes each under load (from the creation of each run's header to the last change of its log), and the planted fault `c2_halves_grounded` reruns it at every corner. The whole run, with the overdrive bench and three faults, took 15.1 minutes on seven cores (79 CPU-minutes), and `signoff run signoff/gm.toml -j 7` of commit 7459282 less than a minute.
+
 ## The solver's abstol
 
 The first whole run with the extracted cell (commit 81388c5) took 34 minutes on seven cores and 195 CPU-minutes, against 1,750 s of run time for the schematic. Single transients had grown ten to twenty times: `cmstep` took up to 908 s, `startup` up to 1,059 s. One millisecond of the `cmstep` deck at tt, run outside `signoff` two or three at a time, took 155 s with the configuration's abstol of 10 fA (713 time points), 87 s at 10 fA with the wiring capacitances left out, 14 s with 0.1 pA and 10 s with 1 pA, while the schematic netlist took 10 s at 10 fA (514 time points). Each extracted cell adds about 590 wiring capacitances, many of a few attofarads.

@@ -36,7 +36,7 @@ The fix is the delay term. The bench now also saves the short-circuit output cur
 
 ## Agreement with the transistors
 
-From `signoff run signoff/mahogany.toml -j 7` of commit 7459282:
+From `signoff run signoff/mahogany.toml -j 7` of commit c051225:
 
 | Corner | fc8 model (Hz) | fc8 transistors (Hz) | fc_err_pct | THD model / `thd` (dB) | noise model / `noise` (µVrms) |
 |---|---|---|---|---|---|
