@@ -131,15 +131,21 @@ The range is widest at code 0, where the noise band is narrowest, and falls by a
 
 ### Code change while running
 
-The code may be changed while the filter runs. The bench `codestep` holds 50 mV of differential DC input and lets the code fall from 8 to 0 with 1 µs pin edges. The output moves by at most 0.08 mV and stays within 10 µV of its final value 6.2 ms after the edge at tt. Since the DC gain is the same at every code, only the glitch needs to settle, and it decays with the time constants of the new cutoff (about five of them). With 10 µs pin edges the simulation stops with "Timestep too small" 3 µs into the edge, so that case is not verified yet (open in `signoff/pending`).
+The code may be changed while the filter runs. The bench `codestep` holds 50 mV of differential DC input and lets the code fall from 8 to 0 with 1 µs pin edges. The output moves by at most 0.08 mV and stays within 10 µV of its final value 6.2 ms after the edge at tt. Since the DC gain is the same at every code, only the glitch needs to settle, and it decays with the time constant of the new cutoff, which is 2.5 ms at code 0. With 10 µs pin edges the simulation stops with "Timestep too small" 3 µs into the edge, so that case is not verified yet (open in `signoff/pending`).
 
 ### Power-up
 
-The reference has a start-up injector and the outputs have common-mode clamps, so the filter starts from any supply ramp. The bench `startup` ramps `vdd` from 0 V in 10 µs and in 1 ms at code 0 and measures the time until the output common mode is within 10 mV of `vcm` and the reference current within 5% of its final value. It is 1.80 ms at tt and 3.19 ms at worst (ss_cold, 1 ms ramp), against a limit of 5 ms. The bench `function` starts the filter from a supply ramp and checks that it passes 100 Hz and rejects 8 kHz by 33 dB or more at every corner.
+The reference has a start-up injector and the outputs have common-mode clamps, and the filter starts from both supply ramps of the specification. The bench `startup` ramps `vdd` from 0 V in 10 µs and in 1 ms at code 0 and measures the time from the start of the ramp until the output common mode is within 10 mV of `vcm` and the reference current within 5% of its final value, against a limit of 5 ms.
+
+| Ramp | tt | Worst (corner) |
+|---|---|---|
+| 10 µs | 0.48 ms | 1.20 ms (ss_cold) |
+| 1 ms | 1.80 ms | 3.19 ms (ss_cold) |
+ The bench `function` starts the filter from a supply ramp and checks that it passes 100 Hz and rejects 8 kHz by 33 dB or more at every corner.
 
 ### Input overdrive
 
-A differential input of 1 Vpp (0.25 V peak on each input) is four times the specified swing and overloads every transconductor, but neither the translinear loops nor the common-mode feedback latch. The bench `overdrive` applies three periods at 100 Hz, code 8, between 100 mVpp passages, and compares the output with the same run without the burst. The output is back within 0.5 mV of the undisturbed waveform 1.31 ms after the burst at tt and 1.92 ms at worst (ss_hot), and the common modes of n1 and of the outputs are then within 2.4 mV of `vcm`, which is their offset before the burst. During the burst the output common mode moves by up to 8 mV (ff_hot).
+A differential input of 1 Vpp (0.25 V peak on each input) is ten times the specified swing and overloads the transconductors, but neither the translinear loops nor the common-mode feedback latch. The bench `overdrive` applies three periods at 100 Hz, code 8, between 100 mVpp passages, and compares the output with the same run without the burst. The output is back within 0.5 mV of the undisturbed waveform 1.31 ms after the burst at tt and 1.92 ms at worst (ss_hot), and the common modes of n1 and of the outputs are then within 2.4 mV of `vcm`, which is their offset before the burst. During the burst the output common mode moves by up to 8 mV (ff_hot).
 
 ### Pins that must never float
 
