@@ -85,9 +85,7 @@ def main():
     # dynamic range at every code
     rows = []
     for code, (cell, biquad) in enumerate(zip(cells, filters)):
-        cutoff = biquad.cutoff()
-        noise = biquad.input_noise_rms(NOISE_LOW, cutoff)
-        peak = biquad.max_amplitude(cutoff / 8)
+        peak, noise, dr_db = biquad.dynamic_range(NOISE_LOW)
         rows.append({
             "code": code,
             "gm_ns": cell.gm * 1e9,
@@ -99,12 +97,12 @@ def main():
             "delay_us": cell.delay * 1e6,
             "white_nv_rthz": math.sqrt(cell.white) * 1e9,
             "flicker_corner_hz": cell.flicker / cell.white if cell.white > 0 else math.inf,
-            "fc_hz": cutoff,
+            "fc_hz": biquad.cutoff(),
             "q": biquad.quality(),
             "gain_db": 20 * math.log10(biquad.dc_gain()),
             "noise_uvrms": noise * 1e6,
             "peak_mv": peak * 1e3,
-            "dr_db": 20 * math.log10(peak / math.sqrt(2) / noise),
+            "dr_db": dr_db,
         })
     write_csv(os.path.join(directory, "model_codes.csv"), rows)
 

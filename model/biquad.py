@@ -323,10 +323,15 @@ class Biquad:
                 low = middle
         return math.sqrt(low * high)
 
-    def dynamic_range_db(self, f_low=5.0):
-        """Peak input at -40 dB THD in rms over the input noise up to the cutoff."""
+    def dynamic_range(self, f_low=5.0):
+        """(peak input at -40 dB THD, input noise up to the cutoff, their ratio in dB with the peak in rms)."""
         cutoff = self.cutoff()
 
         # a tone at an eighth of the cutoff puts code 8 near 100 Hz
         peak = self.max_amplitude(cutoff / 8)
-        return 20 * math.log10(peak / math.sqrt(2) / self.input_noise_rms(f_low, cutoff))
+        noise = self.input_noise_rms(f_low, cutoff)
+        return peak, noise, 20 * math.log10(peak / math.sqrt(2) / noise)
+
+    def dynamic_range_db(self, f_low=5.0):
+        """Peak input at -40 dB THD in rms over the input noise up to the cutoff."""
+        return self.dynamic_range(f_low)[2]

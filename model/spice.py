@@ -195,13 +195,14 @@ def check_scale(path, scale, expected):
 
 
 def read_reference(path, extra=()):
-    _, (iref, ratio, *_) = read_wrdata(path, ['iref', 'ratio', *extra], rows=1)
+    """Reference current and branch ratio of an operating point, then the extra values named."""
+    _, (iref, ratio, *others) = read_wrdata(path, ['iref', 'ratio', *extra], rows=1)
     iref, ratio = float(iref[0]), float(ratio[0])
     if not iref >= IREF_MIN:
         raise ModelError(f'{path}: reference current {iref:.4g} A is under {IREF_MIN:g} A, a false state')
     if not RATIO_MIN <= ratio <= RATIO_MAX:
         raise ModelError(f'{path}: branch ratio {ratio:.4g} is outside {RATIO_MIN} to {RATIO_MAX}, a false state')
-    return iref, ratio
+    return (iref, ratio, *(float(value[0]) for value in others))
 
 
 def reference_probes(instance):
@@ -270,11 +271,10 @@ def characterise_cell(directory, header, netlist, vdd, reference=None):
     for code in CODES:
         iref, ratio = read_reference(directory / f'short_op_{code}.txt')
         path = directory / f'free_op_{code}.txt'
-        read_reference(path, extra=('outp_dc', 'outn_dc'))
-        _, (_, _, outp_dc, outn_dc) = read_wrdata(path, ['iref', 'ratio', 'outp_dc', 'outn_dc'], rows=1)
+        _, _, outp_dc, outn_dc = read_reference(path, extra=('outp_dc', 'outn_dc'))
         # With mismatch, the open-loop gain takes free outputs to the rails.
-        if abs(outp_dc[0] - outn_dc[0]) > FREE_OFFSET_MAX:
-            raise ModelError(f'{path}: free outputs {1e3 * (outp_dc[0] - outn_dc[0]):.1f} mV apart, '
+        if abs(outp_dc - outn_dc) > FREE_OFFSET_MAX:
+            raise ModelError(f'{path}: free outputs {1e3 * (outp_dc - outn_dc):.1f} mV apart, '
                              f'so the output admittance would be taken off balance')
 
         # transfer curve, the two halves joined at zero
