@@ -269,11 +269,11 @@ def segment_pieces(segment, devices, sizes):
 # Drawing
 
 class Canvas:
-    def __init__(self):
+    def __init__(self, name='gm'):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = 'sg13g2'
-        self.top = self.layout.create_cell('gm')
+        self.top = self.layout.create_cell(name)
         self.cell = self.top
         self.layer = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.pcells = {}
