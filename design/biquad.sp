@@ -1,4 +1,8 @@
 * mahogany-biquad top level
+
+* C2 half side, also read by the gm block bench for its load
+.param c2_side=153.5u
+
 .subckt biquad vdd vss inp inn outp outn vcm code3 code2 code1 code0
 
 * reference and code DAC
@@ -20,8 +24,8 @@ xcg1p n1p vss cap_cmim w=81.6u l=81.6u
 xcg1n n1n vss cap_cmim w=81.6u l=81.6u
 
 * C2: floating halves; the 2 pF loads add per side
-xcf2a outp outn cap_cmim w=153.5u l=153.5u
-xcf2b outn outp cap_cmim w=153.5u l=153.5u
+xcf2a outp outn cap_cmim w={c2_side} l={c2_side}
+xcf2b outn outp cap_cmim w={c2_side} l={c2_side}
 
 * wire loads
 xwn1p n1p vss cparasitic c=40f

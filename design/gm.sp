@@ -104,8 +104,7 @@ xcdn d7n g3n cap_cmim w=28u l=28u
 * rest on vbn units matching the DAC's I2. Four stacked copies give I2/4, which the M7
 * sinks copy 1:1. The long lower devices here and in the M7 sinks set K directly, and
 * a sink's error counts 1.25 times in K, so they are lengthened rather than widened.
-* Wider, at l=40u, they left dr under 4VT at ff_hot. At w=4u l=80u the vn2 line
-* oscillated slowly at ss_hot (period about 5 ms, seen only in runs past 4 ms).
+* Wider, at l=40u, they left dr under 4VT at ff_hot.
 xr2a r2a vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 xr2b r2b vb2 r2a vdd sg13_lv_pmos w=4u l=10u
 xr2c r2c vb2 r2b vdd sg13_lv_pmos w=4u l=10u
@@ -114,6 +113,13 @@ xrd dr vn2 mr vss sg13_lv_nmos w=10u l=10u
 xrdb mr vn2 vss vss sg13_lv_nmos w=3u l=60u
 xrf vdd dr vn2 vss sg13_lv_nmos w=0.15u l=40u
 xrs vn2 vbn vss vss sg13_lv_nmos w=1u l=10u
+
+* sink line bypass
+* The follower drives the gates of every vn2 sink, a second pole close to the line's
+* crossover. Without xcrp the line kept about 1 degree of margin and rang at 55 to 70 kHz
+* after a supply kick, and with the lower sinks at w=4u l=80u it oscillated. At 40 um the
+* margin is 78 degrees at tt on the schematic, and 28 um gave 66 degrees.
+xcrp dr vn2 cap_cmim w=40u l=40u
 
 * output loads
 xlp lp cmg vdd vdd sg13_lv_pmos w=5u l=10u

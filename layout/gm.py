@@ -93,7 +93,7 @@ def groups(devices):
         'M6/M7 side n': [[Dummy('xm7n'), 'xm7n', 'xm7nb', 'xm6n', 'xm7nc', 'xm7nd', Dummy('xm7n')]],
         'clamps': [['xclp', 'xcln']],
 
-        'follower bypass and CMFB capacitors': [['xcbp', 'xcdp', 'xccp', 'xccn', 'xcdn', 'xcbn']],
+        'follower bypass and CMFB capacitors': [['xcbp', 'xcdp', 'xccp', 'xccn', 'xcdn', 'xcbn', 'xcrp']],
     }
 
 

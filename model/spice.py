@@ -377,6 +377,38 @@ def subcircuit_lines(path, name):
     return found
 
 
+def file_parameters(path):
+    """Numeric .param values given outside every subcircuit of path, by lower-case name."""
+    parameters = {}
+    depth = 0
+    for line_number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        words = raw.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == '.subckt':
+            depth += 1
+        elif keyword == '.ends':
+            depth -= 1
+        elif keyword == '.param' and depth == 0:
+            for word in words[1:]:
+                key, _, value = word.partition('=')
+                if not value or key.lower() in parameters:
+                    raise ModelError(f'{path}:{line_number}: parameter {word} unreadable or repeated')
+                parameters[key.lower()] = spice_number(value)
+    return parameters
+
+
+def parameter_value(text, parameters, where):
+    """A number, or {name} of a file parameter."""
+    if text.startswith('{') and text.endswith('}'):
+        name = text[1:-1].strip().lower()
+        if name not in parameters:
+            raise ModelError(f'{where}: no .param {name} outside the subcircuits')
+        return parameters[name]
+    return spice_number(text)
+
+
 @dataclass
 class Capacitor:
     instance: str
@@ -389,6 +421,7 @@ class Capacitor:
 def parse_capacitors(path, subcircuit='biquad'):
     """Every capacitor instance of the subcircuit; any line that is neither one nor a known cell fails."""
     found = []
+    file_values = None
     for line_number, text in subcircuit_lines(path, subcircuit):
         words = text.split()
         where = f'{path}:{line_number}'
@@ -416,7 +449,9 @@ def parse_capacitors(path, subcircuit='biquad'):
             key = key.lower()
             if key in parameters or not value:
                 raise ModelError(f'{where}: parameter {word} unreadable or repeated')
-            parameters[key] = spice_number(value)
+            if file_values is None:
+                file_values = file_parameters(path)
+            parameters[key] = parameter_value(value, file_values, where)
         if sorted(parameters) != sorted(CAPACITOR_KINDS[kind]):
             raise ModelError(f'{where}: {kind} with parameters {", ".join(sorted(parameters)) or "none"}, '
                              f'the model reads {", ".join(CAPACITOR_KINDS[kind])} exactly')

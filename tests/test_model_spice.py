@@ -112,7 +112,13 @@ def test_capacitors_of_the_filter_are_all_found():
     assert {capacitor.kind for capacitor in found} == {'cap_cmim', 'cparasitic'}
 
 
-@pytest.mark.parametrize('case', ['unknown_kind', 'garbled', 'element'])
+def test_capacitor_sides_from_file_parameters():
+    found = spice.parse_capacitors(CASES / 'model_biquad_param.sp')
+    assert found[0].parameters == pytest.approx((10e-6, 20e-6))
+    assert found[1].parameters == pytest.approx((1e-12,))
+
+
+@pytest.mark.parametrize('case', ['unknown_kind', 'garbled', 'element', 'unknown_param'])
 def test_capacitors_refuse_a_filter_they_cannot_read(tmp_path, case):
     with pytest.raises(ModelError):
         spice.capacitors(tmp_path, HEADER, CASES / f'model_biquad_{case}.sp')

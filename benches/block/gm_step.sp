@@ -1,6 +1,7 @@
-gm block bench: overshoot of the diode loops and the CMFB, gm3 position, codes 0 and 15
+gm block bench: overshoot of the diode loops, the CMFB and the I2 sink line, gm3 position, codes 0 and 15
 .include $ROOT/design/bias.sp
 .include $ROOT/design/dac.sp
+.include $ROOT/design/biquad.sp
 .param code=0
 
 vsup vdd 0 {vdd}
@@ -38,14 +39,19 @@ rhp hp ref 1
 rhn hn ref 1
 
 * loads of the gm3 position: Cf2 halves, 2 pF and wire per side
-xcf2a outp outn cap_cmim w=153.5u l=153.5u
-xcf2b outn outp cap_cmim w=153.5u l=153.5u
+xcf2a outp outn cap_cmim w={c2_side} l={c2_side}
+xcf2b outn outp cap_cmim w={c2_side} l={c2_side}
 cloadp outp 0 2p
 cloadn outn 0 2p
 xwoutp outp 0 cparasitic c=40f
 xwoutn outn 0 cparasitic c=40f
 
-xgm vdd 0 inp inn outp outn vcm vbp vbn vb1 vb2 gm
+* vb2 steps by 1 mV at 20 us when released, which moves the I2 sources at once and the
+* sinks only through the sink line
+vb2step vb2g vb2 pwl(0 0 20u 0 20.2u {b2step})
+.param b2step=0
+
+xgm vdd 0 inp inn outp outn vcm vbp vbn vb1 vb2g gm
 
 .save i(voutp) i(voutn) v(outp) v(outn)
 .control
@@ -53,6 +59,7 @@ foreach code_value 0 15
   alterparam code = $code_value
   alterparam dstep = 0.01
   alterparam cmstep = 0
+  alterparam b2step = 0
   reset
   alter rhp r=1
   alter rhn r=1
@@ -90,6 +97,28 @@ foreach code_value 0 15
   echo "overshoot_pct = $&cm_overshoot"
   let cm_track_pct = 100*abs(cm_final-cm_start-0.01)/0.01
   echo "cm_track_pct = $&cm_track_pct"
+
+  * 1 mV step on vb2, common-mode current into the held outputs. The step reaches d7p
+  * through the M7 sources at once and through the sink line later, so the current makes
+  * one pulse, which the M7 diode loop settles within 150 us. A ring of the sink line
+  * outlasts it. The overshoot is the largest excursion from the final value after 150 us
+  * over the pulse. Gear at 0.1 us steps, under a hundredth of the ring's period, so the
+  * integrator does not damp the ring.
+  alterparam cmstep = 0
+  alterparam b2step = 1m
+  reset
+  alter rhp r=1
+  alter rhn r=1
+  tran 0.1u 0.3m 0 0.1u
+  let icm = i(voutp)+i(voutn)
+  meas tran icm_final avg icm from=0.2m to=0.3m
+  let sink_error = abs(icm-icm_final)
+  meas tran sink_pulse max sink_error from=20u to=0.15m
+  meas tran sink_late max sink_error from=0.15m to=0.3m
+  let sink_overshoot = 100*sink_late/sink_pulse
+  echo "overshoot_pct = $&sink_overshoot"
+  let sink_pulse_na = sink_pulse*1e9
+  echo "sink_pulse_na = $&sink_pulse_na"
 end
 .endc
 .end
