@@ -10,11 +10,12 @@ Xdrive3 vdd vss vbn code3 off3 on3 dac_driver
 
 * I1 diode
 Xdiode1 vb1 vb1 vdd vdd sg13_lv_pmos w=8u l=20u
-Xwire1 vb1 vss cparasitic c=50f
 
 * I1 base, 1.2 units in one device, switch held on
+* Its switch is 0.23u, because the PCell draws a finger under 0.3u without contacts unless
+* the width is on a 10 nm step.
 Xbase1 tail_base1 vbn vss vss sg13_lv_nmos w=1.2u l=10u
-Xsteer_base1 vb1 vdd tail_base1 vss sg13_lv_nmos w=0.225u l=0.13u
+Xsteer_base1 vb1 vdd tail_base1 vss sg13_lv_nmos w=0.23u l=0.13u
 
 * Steering switches are scaled with the group weight, so every unit tail sits
 * at the same voltage. The 10 um units still gain about 4 % per 100 mV of drain voltage.
@@ -52,11 +53,10 @@ Xdump3 vdd off3 tail3 vss sg13_lv_nmos w=2.4u l=0.13u
 
 * I2 diode
 Xdiode2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
-Xwire2 vb2 vss cparasitic c=50f
 
 * I2 base
 Xbase2 tail_base2 vbn vss vss sg13_lv_nmos w=1.2u l=10u
-Xsteer_base2 vb2 vdd tail_base2 vss sg13_lv_nmos w=0.225u l=0.13u
+Xsteer_base2 vb2 vdd tail_base2 vss sg13_lv_nmos w=0.23u l=0.13u
 
 * I2 eight units, a copy of bit 3 held at one so that I1 = I2 at code 8
 Xunit8_0 tail8 vbn vss vss sg13_lv_nmos w=1u l=10u
