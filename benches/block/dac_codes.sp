@@ -19,12 +19,12 @@ Rcode0 pin0 code0 1k
 
 Xdac vdd_cell 0 vbn code3 code2 code1 code0 vb1 vb2 dac
 
-* four transconductor copies on each line
+* four copies on each line, sized as the I1 and I2 copies in gm
 Vload1 load1 0 dc 0.6
-Xcopy1_0 load1 vb1 vdd vdd sg13_lv_pmos w=4u l=10u
-Xcopy1_1 load1 vb1 vdd vdd sg13_lv_pmos w=4u l=10u
-Xcopy1_2 load1 vb1 vdd vdd sg13_lv_pmos w=4u l=10u
-Xcopy1_3 load1 vb1 vdd vdd sg13_lv_pmos w=4u l=10u
+Xcopy1_0 load1 vb1 vdd vdd sg13_lv_pmos w=8u l=20u
+Xcopy1_1 load1 vb1 vdd vdd sg13_lv_pmos w=8u l=20u
+Xcopy1_2 load1 vb1 vdd vdd sg13_lv_pmos w=8u l=20u
+Xcopy1_3 load1 vb1 vdd vdd sg13_lv_pmos w=8u l=20u
 Vload2 load2 0 dc 0.6
 Xcopy2_0 load2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 Xcopy2_1 load2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
@@ -40,7 +40,7 @@ set num_threads=1
 * vector made after it lives in that op's plot and is gone at the next one
 let i1 = vector(16)
 let tail = vector(16)
-let other = vector(3)
+let other = vector(2)
 let code = 0
 while code < 16
   let bit0 = code - 2*floor(code/2)
@@ -59,11 +59,6 @@ while code < 16
   let i1[code] = i(vload1)/4*1e9
   let tail[code] = min(min(v(xdac.tail0), v(xdac.tail1)), min(v(xdac.tail2), v(xdac.tail3)))
   let tail[code] = min(tail[code], min(v(xdac.tail_base1), v(xdac.tail8)))
-  if code = 0
-    * drain current of the four open steering switches, gate leakage included
-    let other[2] = @n.xdac.xsteer0.nsg13_lv_nmos[ide] + @n.xdac.xsteer1.nsg13_lv_nmos[ide]
-    let other[2] = other[2] + @n.xdac.xsteer2.nsg13_lv_nmos[ide] + @n.xdac.xsteer3.nsg13_lv_nmos[ide]
-  end
   if code = 8
     let other[0] = i(vload2)/4*1e9
   end
@@ -84,7 +79,6 @@ let i1_min_step = vecmin(i1[1,15]/i1[0,14])
 let i2_na = other[0]
 let ratio8 = i1[8]/i2_na
 let idd_na = other[1]
-let leak_na = other[2]*1e9
 let c0_units = 15*i1[0]/(i1[15] - i1[0])
 let tail_min_v = vecmin(tail)
 let vbn_v = v(vbn)
@@ -94,7 +88,6 @@ echo "i2_na = $&i2_na"
 echo "ratio8 = $&ratio8"
 echo "idd_na = $&idd_na"
 echo "i1_min_step = $&i1_min_step"
-echo "leak_na = $&leak_na"
 echo "c0_units = $&c0_units"
 echo "tail_min_v = $&tail_min_v"
 echo "vbn_v = $&vbn_v"
