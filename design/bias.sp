@@ -53,8 +53,4 @@ xinject vbn start vdd vdd sg13_lv_pmos w=0.15u l=10u
 * Holds start low while vdd ramps, against the coupling through xsense and xinject.
 xhold start vss cap_cmim w=8u l=8u
 
-* Wire loads
-xwire_vbp vbp vss cparasitic c=50f
-xwire_vbn vbn vss cparasitic c=50f
-
 .ends bias
