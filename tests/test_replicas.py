@@ -37,3 +37,23 @@ def test_replica_matches_the_cell(tag):
     assert copy[4] == model
     assert sorted(copy[5:]) == sorted(sizes)
     assert copy[1] == PORTS.get(gate, f'xgm.{gate}')
+
+
+def reference_replicas():
+    text = (ROOT / 'benches/reference_replicas.sp').read_text()
+    return devices(text[text.index('.subckt reference_replicas'):text.index('.ends')])
+
+
+def test_there_are_reference_replicas():
+    assert {'xpa', 'xpb', 'xnb', 'xinject'} <= set(reference_replicas())
+
+
+@pytest.mark.parametrize('name', sorted(reference_replicas()))
+def test_reference_replica_matches_the_cell(name):
+    cell = devices((ROOT / 'design/bias.sp').read_text())
+    assert name in cell, f'{name} is no longer in the bias cell'
+    *nets, model = cell[name][:5]
+    copy = reference_replicas()[name]
+    assert copy[4] == model
+    assert sorted(copy[5:]) == sorted(cell[name][5:])
+    assert copy[:4] == ['0' if net == 'vss' else 'c' + net for net in nets]
