@@ -117,7 +117,8 @@ xrs vn2 vbn vss vss sg13_lv_nmos w=1u l=10u
 * sink line bypass
 * The follower drives the gates of every vn2 sink, a second pole close to the line's
 * crossover. Without xcrp the line kept about 1 degree of margin and rang at 55 to 70 kHz
-* after a supply kick, and with the lower sinks at w=4u l=80u it oscillated. At 40 um the
+* after a supply kick, and with the lower sinks at w=4u l=80u it oscillated on the
+* schematic. At 40 um the
 * margin is 78 degrees at tt on the schematic, and 28 um gave 66 degrees.
 xcrp dr vn2 cap_cmim w=40u l=40u
 
