@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Waveform figures for the transient benches (thd, function, startup, overdrive, codestep)."""
+"""Waveform figures for the transient benches (thd, function, startup, overdrive, codestep, gm_step)."""
 
 import argparse
 import math
@@ -159,9 +159,75 @@ def code_settle_ms(path, edge, floor=10e-6, fraction=0.01):
     return 1e3 * (settle_time(t[after], output[after], final, tolerance) - edge)
 
 
+def step_overshoot_pct(path, edge):
+    """Largest excursion past the final value of a step starting at edge, as a share of the step."""
+    t, columns = load_wrdata(path)
+    if len(columns) != 1:
+        raise MeasureError(f"{path}: expected 1 vector, found {len(columns)}")
+    if not t[0] < edge < t[-1]:
+        raise MeasureError(f"edge {edge:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    x = columns[0]
+    start = np.interp(edge, t, x)
+    final = x[-1]
+    if final == start:
+        raise MeasureError(f"{path}: the step never moved the signal")
+    response = (x[t >= edge] - start) / (final - start)
+    return max(0.0, 100 * (np.max(response) - 1))
+
+
+def excursion_overshoot_pct(path, edge, step):
+    """Largest distance from the value at edge, beyond a step of known size, as a share of it."""
+    t, columns = load_wrdata(path)
+    if len(columns) != 1:
+        raise MeasureError(f"{path}: expected 1 vector, found {len(columns)}")
+    if not t[0] < edge < t[-1] or step <= 0:
+        raise MeasureError(f"edge {edge:g} s is outside the record {t[0]:g} to {t[-1]:g} s, or the step is not positive")
+    x = columns[0]
+    start = np.interp(edge, t, x)
+    return max(0.0, 100 * (np.max(np.abs(x[t >= edge] - start)) - step) / step)
+
+
+def ring_overshoot_pct(path, edge, start, hysteresis=0.02):
+    """Overshoot of the ring left in a step response after start, as a second-order loop shows it.
+
+    The record is split into lobes on either side of its late mean, a lobe ending when the
+    signal passes the other side by the hysteresis (a share of the largest excursion after
+    the edge). The lobes cut by the window's ends are dropped, and the geometric mean of the
+    ratios of successive lobes is returned. It is exp(-pi zeta / sqrt(1 - zeta^2)) for a
+    damped sine and 0 when fewer than two whole lobes remain.
+    """
+    t, columns = load_wrdata(path)
+    if len(columns) != 1:
+        raise MeasureError(f"{path}: expected 1 vector, found {len(columns)}")
+    if not t[0] <= edge < start < t[-1]:
+        raise MeasureError(f"edge {edge:g} s and start {start:g} s do not fit the record {t[0]:g} to {t[-1]:g} s")
+    late = t >= start
+    x = columns[0] - np.mean(columns[0][late])
+    pulse = np.max(np.abs(x[t >= edge]))
+    if pulse <= 0:
+        raise MeasureError(f"{path}: the step never moved the signal")
+    band = hysteresis * pulse
+
+    lobes = []
+    side = 0
+    for value in x[late]:
+        if value > band and side <= 0:
+            side = 1
+            lobes.append(0.0)
+        elif value < -band and side >= 0:
+            side = -1
+            lobes.append(0.0)
+        if lobes:
+            lobes[-1] = max(lobes[-1], abs(value))
+    whole = lobes[1:-1]
+    if len(whole) < 2:
+        return 0.0
+    return 100 * (whole[-1] / whole[0]) ** (1 / (len(whole) - 1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("figure", choices=["thd", "reject", "startup", "overdrive", "settle"])
+    parser.add_argument("figure", choices=["thd", "reject", "startup", "overdrive", "settle", "gm_step"])
     parser.add_argument("files", nargs="+", help="wrdata files, relative to $SIGNOFF_DIR when set")
     parser.add_argument("--f0", type=float, default=100.0)
     parser.add_argument("--f1", type=float, default=8000.0)
@@ -169,7 +235,11 @@ def main(argv=None):
     parser.add_argument("--duration", type=float, default=10e-3)
     parser.add_argument("--end", type=float, help="end of the overdrive burst (s)")
     parser.add_argument("--period", type=float, default=10e-3, help="window of the common-mode error (s)")
-    parser.add_argument("--edge", type=float, help="start of the code edge (s)")
+    parser.add_argument("--edge", type=float, help="start of the code edge, or of the step (s)")
+    parser.add_argument("--cm-edge", type=float, help="gm_step: start of the common-mode step (s)")
+    parser.add_argument("--cm-step", type=float, help="gm_step: size of the common-mode step (V)")
+    parser.add_argument("--ring-edge", type=float, help="gm_step: start of the vb2 step (s)")
+    parser.add_argument("--after", type=float, help="gm_step: start of the window of the ring (s)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     paths = [os.path.join(folder, name) for name in args.files]
@@ -187,6 +257,19 @@ def main(argv=None):
                 raise MeasureError("settle needs --edge")
             for path in paths:
                 print(f"settle_ms = {code_settle_ms(path, args.edge):.6g}")
+            return 0
+        if args.figure == "gm_step":
+            # files in threes: differential step, common-mode step, vb2 step
+            if None in (args.edge, args.cm_edge, args.cm_step, args.ring_edge, args.after) or len(paths) % 3:
+                raise MeasureError("gm_step needs files in threes, --edge, --cm-edge, --cm-step, --ring-edge and --after")
+            figures = []
+            for index in range(0, len(paths), 3):
+                differential, common_mode, ring = paths[index:index + 3]
+                figures.append(step_overshoot_pct(differential, args.edge))
+                figures.append(excursion_overshoot_pct(common_mode, args.cm_edge, args.cm_step))
+                figures.append(ring_overshoot_pct(ring, args.ring_edge, args.after))
+            for figure in figures:
+                print(f"overshoot_pct = {figure:.6g}")
             return 0
         for path in paths:
             if args.figure == "startup":

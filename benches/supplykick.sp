@@ -40,11 +40,11 @@ meas tran out_high max out_cm from=1.2m to=1.6m
 meas tran out_low min out_cm from=1.2m to=1.6m
 meas tran vd_high max vd from=1.2m to=1.6m
 meas tran vd_low min vd from=1.2m to=1.6m
-let ring_n1_uv = (n1_high-n1_low)*1e6
-let ring_out_uv = (out_high-out_low)*1e6
-let ring_diff_uv = (vd_high-vd_low)*1e6
-echo "ring_uv = $&ring_n1_uv"
-echo "ring_uv = $&ring_out_uv"
-echo "ring_uv = $&ring_diff_uv"
+let ring_n1_mv = (n1_high-n1_low)*1e3
+let ring_out_mv = (out_high-out_low)*1e3
+let ring_diff_mv = (vd_high-vd_low)*1e3
+echo "ring_mv = $&ring_n1_mv"
+echo "ring_mv = $&ring_out_mv"
+echo "ring_mv = $&ring_diff_mv"
 .endc
 .end

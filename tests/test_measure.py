@@ -243,3 +243,130 @@ def test_command_line_prints_figure(tmp_path, monkeypatch, capsys):
     line = capsys.readouterr().out.strip()
     assert line.startswith("thd_db = ")
     assert float(line.split("=")[1]) == pytest.approx(-60.0, abs=0.2)
+
+
+# ring of a step response
+
+def damped_step(t, zeta, frequency=40e3, edge=20e-6):
+    omega = 2 * math.pi * frequency
+    sigma = zeta * omega
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    after = np.clip(t - edge, 0, None)
+    response = 1 - np.exp(-sigma * after) * (np.cos(damped * after) + sigma / damped * np.sin(damped * after))
+    return np.where(t >= edge, response, 0.0)
+
+
+@pytest.mark.parametrize("zeta", [0.05, 0.1, 0.2])
+def test_ring_of_a_second_order_step(tmp_path, zeta):
+    t = uneven_time(0.3e-3, 6000)
+    path = tmp_path / "ring.txt"
+    write(path, t, 3e-9 + 2e-9 * damped_step(t, zeta))
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+    assert measure.ring_overshoot_pct(str(path), 20e-6, 50e-6) == pytest.approx(expected, rel=0.03)
+
+
+def test_ring_sign_of_the_step_does_not_matter(tmp_path):
+    t = uneven_time(0.3e-3, 6000)
+    path = tmp_path / "ring.txt"
+    write(path, t, -2e-9 * damped_step(t, 0.1))
+    assert measure.ring_overshoot_pct(str(path), 20e-6, 50e-6) == pytest.approx(72.9, rel=0.03)
+
+
+def test_ring_is_zero_for_a_pulse_that_settles(tmp_path):
+    # a fast pulse and a slow tail, as the translinear loop gives, but no ring
+    t = uneven_time(0.3e-3, 6000)
+    after = np.clip(t - 20e-6, 0, None)
+    signal = np.where(t >= 20e-6, np.exp(-after / 10e-6) - 0.3 * np.exp(-after / 60e-6), 0.0)
+    path = tmp_path / "pulse.txt"
+    write(path, t, signal)
+    assert measure.ring_overshoot_pct(str(path), 20e-6, 100e-6) == 0.0
+
+
+def test_ring_that_does_not_decay_is_100(tmp_path):
+    t = uneven_time(0.3e-3, 6000)
+    path = tmp_path / "sustained.txt"
+    write(path, t, np.where(t >= 20e-6, np.sin(2 * math.pi * 60e3 * t), 0.0))
+    assert measure.ring_overshoot_pct(str(path), 20e-6, 100e-6) == pytest.approx(100, rel=0.02)
+
+
+def test_ring_refuses_a_window_outside_the_record(tmp_path):
+    t = uneven_time(0.3e-3, 600)
+    path = tmp_path / "ring.txt"
+    write(path, t, damped_step(t, 0.1))
+    with pytest.raises(measure.MeasureError):
+        measure.ring_overshoot_pct(str(path), 20e-6, 0.4e-3)
+
+
+def test_ring_refuses_garbled_and_missing_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.ring_overshoot_pct(os.path.join(CASES, "garbled_wrdata.txt"), 20e-6, 100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_overshoot_pct(str(tmp_path / "none.txt"), 20e-6, 100e-6)
+
+
+# overshoot of the gm block steps
+
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_step_overshoot_of_a_second_order_step(tmp_path, zeta):
+    t = uneven_time(1.1e-3, 8000)
+    path = tmp_path / "step.txt"
+    write(path, t, 5e-10 - 4e-9 * damped_step(t, zeta, frequency=20e3, edge=0.1e-3))
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+    assert measure.step_overshoot_pct(str(path), 0.1e-3) == pytest.approx(expected, rel=0.02)
+
+
+def test_step_overshoot_is_zero_for_a_first_order_step(tmp_path):
+    t = uneven_time(1.1e-3, 4000)
+    path = tmp_path / "step.txt"
+    write(path, t, np.where(t >= 0.1e-3, 1 - np.exp(-(t - 0.1e-3) / 50e-6), 0.0))
+    assert measure.step_overshoot_pct(str(path), 0.1e-3) == 0.0
+
+
+def test_step_overshoot_refuses_a_flat_record(tmp_path):
+    t = uneven_time(1.1e-3, 400)
+    path = tmp_path / "flat.txt"
+    write(path, t, np.full_like(t, 0.35))
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot_pct(str(path), 0.1e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_excursion_overshoot_of_a_common_mode_step(tmp_path, zeta):
+    t = uneven_time(4e-3, 8000)
+    path = tmp_path / "cm.txt"
+    write(path, t, 0.35 + 0.01 * damped_step(t, zeta, frequency=2e3, edge=0.5e-3))
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+    assert measure.excursion_overshoot_pct(str(path), 0.49e-3, 0.01) == pytest.approx(expected, rel=0.02)
+
+
+def test_excursion_overshoot_counts_either_direction(tmp_path):
+    t = uneven_time(4e-3, 8000)
+    up = tmp_path / "up.txt"
+    down = tmp_path / "down.txt"
+    write(up, t, 0.35 + 0.01 * damped_step(t, 0.3, frequency=2e3, edge=0.5e-3))
+    write(down, t, 0.35 - 0.01 * damped_step(t, 0.3, frequency=2e3, edge=0.5e-3))
+    assert measure.excursion_overshoot_pct(str(up), 0.49e-3, 0.01) == pytest.approx(
+        measure.excursion_overshoot_pct(str(down), 0.49e-3, 0.01), rel=1e-6)
+
+
+def test_gm_step_prints_three_figures_per_code(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = uneven_time(1.1e-3, 8000)
+    for code, zeta in ((0, 0.3), (15, 0.6)):
+        write(tmp_path / f"step_{code}.txt", t, damped_step(t, zeta, frequency=20e3, edge=0.1e-3))
+        write(tmp_path / f"cm_{code}.txt", t, 0.35 + 0.01 * damped_step(t, zeta, frequency=20e3, edge=0.5e-3))
+        write(tmp_path / f"sink_{code}.txt", t, damped_step(t, 0.05, frequency=40e3, edge=20e-6))
+    names = [f"{kind}_{code}.txt" for code in (0, 15) for kind in ("step", "cm", "sink")]
+    assert measure.main(["gm_step", *names, "--edge", "0.1e-3", "--cm-edge", "0.49e-3", "--cm-step", "0.01",
+                         "--ring-edge", "20e-6", "--after", "100e-6"]) == 0
+    figures = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert len(figures) == 6
+    assert figures[0] == pytest.approx(37.2, rel=0.02)
+    assert figures[3] == pytest.approx(9.5, rel=0.03)
+    assert figures[2] == pytest.approx(85.4, rel=0.03)
+
+
+def test_gm_step_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["gm_step", "step_0.txt", "cm_0.txt", "sink_0.txt", "--edge", "0.1e-3", "--cm-edge",
+                         "0.49e-3", "--cm-step", "0.01", "--ring-edge", "20e-6", "--after", "100e-6"]) == 1

@@ -64,6 +64,8 @@ foreach code_value 0 15
   alter rhp r=1
   alter rhn r=1
 
+  * Each step's waveform goes to measure.py, which prints its overshoot.
+
   * differential step, output current into the held outputs
   tran 0.2u 1.1m 0 0.2u
   let branch_ratio = abs(@n.xbias.xpa.nsg13_lv_pmos[ids]/@n.xbias.xpb.nsg13_lv_pmos[ids])
@@ -71,14 +73,9 @@ foreach code_value 0 15
   let iod = i(voutp)-i(voutn)
   meas tran i_start find iod at=0.099m
   meas tran i_final find iod at=1.1m
-  let response = (iod-i_start)/(i_final-i_start)
-  let current_overshoot = 100*(vecmax(response)-1)
-  if current_overshoot < 0
-    let current_overshoot = 0
-  end
-  echo "overshoot_pct = $&current_overshoot"
   let step_na = (i_final-i_start)*1e9
   echo "step_na = $&step_na"
+  wrdata step_{$code_value}.txt iod
 
   * 10 mV step on vcm, output common mode with the outputs free
   alterparam dstep = 0
@@ -90,20 +87,15 @@ foreach code_value 0 15
   let out_cm = (v(outp)+v(outn))/2
   meas tran cm_start find out_cm at=0.49m
   meas tran cm_final find out_cm at=4m
-  let cm_overshoot = 100*(vecmax(abs(out_cm-cm_start))-0.01)/0.01
-  if cm_overshoot < 0
-    let cm_overshoot = 0
-  end
-  echo "overshoot_pct = $&cm_overshoot"
+  wrdata cm_{$code_value}.txt out_cm
   let cm_track_pct = 100*abs(cm_final-cm_start-0.01)/0.01
   echo "cm_track_pct = $&cm_track_pct"
 
-  * 1 mV step on vb2, common-mode current into the held outputs. The step reaches d7p
-  * through the M7 sources at once and through the sink line later, so the current makes
-  * one pulse, which the M7 diode loop settles within 150 us. A ring of the sink line
-  * outlasts it. The overshoot is the largest excursion from the final value after 150 us
-  * over the pulse. Gear at 0.1 us steps, under a hundredth of the ring's period, so the
-  * integrator does not damp the ring.
+  * 1 mV step on vb2 at 20 us, common-mode current into the held outputs. The step reaches
+  * d7p through the M7 sources at once and through the sink line later, so the current
+  * makes one pulse, which the M7 diode loop settles within 100 us. A ring of the sink line
+  * outlasts it, and measure.py reads its decay from 100 us on. Gear at 0.1 us steps, under
+  * a hundredth of the ring's period, so the integrator does not damp the ring.
   alterparam cmstep = 0
   alterparam b2step = 1m
   reset
@@ -111,14 +103,7 @@ foreach code_value 0 15
   alter rhn r=1
   tran 0.1u 0.3m 0 0.1u
   let icm = i(voutp)+i(voutn)
-  meas tran icm_final avg icm from=0.2m to=0.3m
-  let sink_error = abs(icm-icm_final)
-  meas tran sink_pulse max sink_error from=20u to=0.15m
-  meas tran sink_late max sink_error from=0.15m to=0.3m
-  let sink_overshoot = 100*sink_late/sink_pulse
-  echo "overshoot_pct = $&sink_overshoot"
-  let sink_pulse_na = sink_pulse*1e9
-  echo "sink_pulse_na = $&sink_pulse_na"
+  wrdata sink_{$code_value}.txt icm
 end
 .endc
 .end
