@@ -15,17 +15,22 @@ sys.path.insert(0, str(ROOT))
 from model import ModelError  # noqa: E402
 from model.spice import include_path, read_wrdata, run  # noqa: E402
 
-# A loop is broken at one node of one cell. The receivers (device, terminal index) move to
-# the node's copy NODE_x, a series source drives NODE_x from NODE, and a shunt source
-# injects current into NODE. gm loops are probed in gm3, whose outputs are the filter's.
+# A loop is broken at one node of one cell. The receivers move to the node's copy NODE_x,
+# a series source drives NODE_x from NODE, and a shunt source injects current into NODE. A
+# receiver is every device of a model whose nodes match a pattern (None matches any net),
+# so the schematic and the extracted cell, whose devices are renumbered and may be split into
+# fingers, are probed alike. gm loops are probed in gm3, whose outputs are the filter's.
 Loop = namedtuple('Loop', 'cell node receivers')
+Receiver = namedtuple('Receiver', 'model nodes')
 
+NMOS, PMOS, CAP = 'sg13_lv_nmos', 'sg13_lv_pmos', 'cap_cmim'
 LOOPS = {
-    'sink_line': Loop('gm', 'dr', (('xrf', 1), ('xcrp', 0))),
-    'm2_diode': Loop('gm', 'd2p', (('xm4p', 1), ('xcbp', 0))),
-    'm7_diode': Loop('gm', 'd7p', (('xm5p', 1), ('xcdp', 0))),
-    'cmfb_output': Loop('gm', 'cmg', (('xlp', 1), ('xln', 1), ('xccp', 0), ('xccn', 0))),
-    'reference': Loop('bias', 'vbn', (('xna', 1), ('xnb', 1))),
+    'sink_line': Loop('gm', 'dr', (Receiver(NMOS, ('vdd', 'dr', 'vn2', 'vss')), Receiver(CAP, ('dr', 'vn2')))),
+    'm2_diode': Loop('gm', 'd2p', (Receiver(NMOS, ('vdd', 'd2p', 'g2p', 'vss')), Receiver(CAP, ('d2p', 'g2p')))),
+    'm7_diode': Loop('gm', 'd7p', (Receiver(NMOS, ('vdd', 'd7p', 'g3p', 'vss')), Receiver(CAP, ('d7p', 'g3p')))),
+    'cmfb_output': Loop('gm', 'cmg', (Receiver(PMOS, (None, 'cmg', 'vdd', 'vdd')), Receiver(CAP, ('cmg', None)))),
+    'reference': Loop('bias', 'vbn', (Receiver(NMOS, ('ma', 'vbn', 'vss', 'vss')),
+                                      Receiver(NMOS, ('mb', 'vbn', 'vss', 'vss')))),
 }
 INSTANCE = {'gm': 'xgm3', 'bias': 'xbias'}
 CODES = (0, 15)
@@ -91,21 +96,24 @@ def probe_cell(text, loop):
     """The loop's cell as CELL_probe, with the loop broken at its node."""
     lines = subcircuit(text, loop.cell).splitlines()
     lines[0] = re.sub(rf'^(\.subckt\s+){loop.cell}\b', rf'\g<1>{loop.cell}_probe', lines[0], flags=re.IGNORECASE)
-    moved = set()
+    found = [0] * len(loop.receivers)
     for index, line in enumerate(lines):
         words = line.split()
-        if not words:
+        if len(words) < 2 or words[0][0].lower() != 'x':
             continue
-        for device, terminal in loop.receivers:
-            if words[0].lower() == device:
-                if words[1 + terminal] != loop.node:
-                    raise ModelError(f'{device} terminal {terminal} is {words[1 + terminal]}, not {loop.node}')
+        positional = [word for word in words[1:] if '=' not in word]
+        model, nodes = positional[-1].lower(), positional[:-1]
+        for number, receiver in enumerate(loop.receivers):
+            if model != receiver.model or len(nodes) != len(receiver.nodes):
+                continue
+            if all(want is None or want == net for want, net in zip(receiver.nodes, nodes)):
+                terminal = receiver.nodes.index(loop.node)
                 words[1 + terminal] = f'{loop.node}_x'
                 lines[index] = ' '.join(words)
-                moved.add(device)
-    missing = {device for device, _ in loop.receivers} - moved
+                found[number] += 1
+    missing = [receiver for receiver, count in zip(loop.receivers, found) if count == 0]
     if missing:
-        raise ModelError(f'not in {loop.cell}: {" ".join(sorted(missing))} (the probe needs the schematic)')
+        raise ModelError(f'no {missing[0].model} on {" ".join(str(net) for net in missing[0].nodes)} in {loop.cell}')
     lines[-1:-1] = [f'vloop_probe {loop.node}_x {loop.node} dc 0 ac 0',
                     f'iloop_probe 0 {loop.node} dc 0 ac 0']
     return '\n'.join(lines)
