@@ -93,11 +93,12 @@ xm3nb m3n g3n vss vss sg13_lv_nmos w=3.4u l=45u
 * Each level-shift follower forms a second pole inside its diode loop, which rang at
 * 80 kHz with 13 dB of Gm peaking. These capacitors short the followers above 20 kHz.
 * The M5 pair is larger, because M5 at two units moved the loop's poles, and at 20 um the
-* differential step at code 15 overshot by 26% at ff_cold.
+* differential step at code 15 overshot by 26% at ff_cold. At 28 um the M7 diode loop kept
+* 43 degrees at ff_cold, and at 40 um it keeps 59 on the schematic.
 xcbp d2p g2p cap_cmim w=20u l=20u
 xcbn d2n g2n cap_cmim w=20u l=20u
-xcdp d7p g3p cap_cmim w=28u l=28u
-xcdn d7n g3n cap_cmim w=28u l=28u
+xcdp d7p g3p cap_cmim w=40u l=40u
+xcdn d7n g3n cap_cmim w=40u l=40u
 
 * I2 sink line
 * The M7 sinks copy I2 from vb2 rather than from vbn, so that K = 1 at code 8 does not
