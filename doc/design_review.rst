@@ -45,8 +45,8 @@ the fix, and says where that run is still to come.
      - major
      - Units are always on and steered into the ``vb1`` diode or to the supply by series
        switches driven rail to rail, so the off switch has a negative gate-source voltage.
-     - ``dac_codes`` at ff_hot (off units leak 0.6% of I1 at code 0); ``reach_low`` at
-       ff_hot.
+     - ``dac_codes`` at ff_hot (``c0_units``, the code-0 current in units, which any leak
+       of the off units would raise); ``reach_low`` at ff_hot.
    * - 5
      - A CMFB tail scaled with the code leaves its devices far below 2 nA at code 0, and
        scaling it up breaks the power budget.
@@ -311,5 +311,20 @@ design that showed it.
        unseen because ``cmstep`` stops at 4 ms. Three CMFB loops (gm1, gm2, gm4) act on n1
        in parallel, and the loop behind the mode is not isolated.
      - major
-     - None yet.
-     - Open in ``signoff/pending`` (``cm_slow_mode``).
+     - Closed as S1. The mode was the I2 sink line's own ring at 55 to 70 kHz, which gear
+       integration at 2 µs steps turned into a slow swing. It is not a loop of the filter.
+     - See S1.
+   * - S1
+     - The I2 sink line of every cell kept about one degree of phase margin. After a 10 mV
+       supply kick ``vn2`` rang at 55 to 70 kHz at every corner, with a decay time of 0.25
+       to 0.45 ms, and with the lower sinks at w=4u l=80u it oscillated on the schematic.
+       The line is common to both sides, so the differential and ``vcm`` steps of
+       ``gm_step`` never excited it.
+     - critical
+     - A bypass capacitor from ``dr`` to ``vn2`` (``xcrp``, 40 µm), as the other level-shift
+       followers have, for 76° or more at every corner. The M7 diode loop's bypass went from
+       28 to 40 µm for 59° or more. ``gm_step`` steps ``vb2`` and reads the ring of the
+       common-mode output current, and a loop table gives every loop's margin.
+     - ``gm_stability`` with the planted fault ``gm_sink_bypass_missing``;
+       ``ring_after_kick`` (``supplykick``) with ``gm_cmfb_caps_missing``; the loop table
+       in the note on loop stability.

@@ -111,6 +111,6 @@ Two-series copies of I1 (w=8u l=10u) were tried before attempt 7. They cut offse
 
 ## Slow oscillation of the sink line
 
-With the M7 sinks and their reference at w=4u l=80u (5d51e48), the `cmstep` bench at ss_hot still passed its rows (13.9% overshoot, 7.6% tracking error), because it stops at 4 ms. The same deck run for 12 ms showed `vn2` in gm1 swinging by ±5 mV with a period of about 5 ms and a growing amplitude at code 0, and 38% overshoot at code 15. At w=2.83u l=56.6u and at w=3u l=60u the 12 ms run settles to 0.35% and stays there, and so does the cell of c362b7e (sinks at w=2u l=40u). We have not isolated the loop yet. The period points at the common-mode loops of the filter rather than the sink line's own diode loop, which sits near tens of kilohertz. Until it is understood, any change of the devices on `vn2` should be checked with a 12 ms run of `cmstep` at ss_hot.
+With the M7 sinks and their reference at w=4u l=80u (5d51e48), the `cmstep` bench at ss_hot still passed its rows (13.9% overshoot, 7.6% tracking error), because it stops at 4 ms. The same deck run for 12 ms showed `vn2` in gm1 swinging by ±5 mV with a period of about 5 ms and a growing amplitude at code 0, and 38% overshoot at code 15. At w=3u l=60u the 12 ms run settled, so that size was kept. The 5 ms period turned out to be an artefact of gear integration at 2 µs steps. Read with the trapezoidal rule at 0.5 µs steps, the sink line's own loop rang at 55 to 70 kHz with the w=3u l=60u sinks, and with w=4u l=80u it oscillated on the schematic (about 37 kHz at ss_hot). The note on loop stability gives the cause and the fix.
 
 At w=2.83u l=56.6u the `.op` of `cmstep` at ss_cold failed gmin and source stepping and fell back to a transient operating point, and the transient then started 100 mV away from its final common mode, which printed 990% overshoot. The present size converges at every corner.
