@@ -34,9 +34,17 @@ Phase margin in degrees at code 0 / code 15, with the crossover at code 0, on th
 | ff_cold | 76.6 / 76.4 (20.7 kHz) | 71.3 / 67.9 (179 kHz) | 64.0 / 59.1 (14.2 kHz) | 72.6 / 88.1 (1.35 kHz) | 75.1 (66.2 kHz) |
 | ff_hot | 78.1 / 77.7 (17.6 kHz) | 71.0 / 67.7 (157 kHz) | 118.8 / 73.7 (3.7 kHz) | 76.8 / 88.2 (1.18 kHz) | 66.9 (24.4 kHz) |
 
-The reference does not depend on the code, so only its code-0 figure is given. On the extracted `gm` (bias and dac as schematics), the same bench gave:
+The reference does not depend on the code, so only its code-0 figure is given. On the extracted `gm`, with bias and dac as schematics, the same bench of the same commit gave:
 
-EXTRACTED
+| Corner | Sink line | M2 diode | M7 diode | CMFB | Reference (schematic) |
+|---|---|---|---|---|---|
+| tt | 75.6 / 75.1 (14.3 kHz) | 74.4 / 70.8 (125 kHz) | 72.2 / 65.3 (10.5 kHz) | 75.7 / 89.3 (1.09 kHz) | 83.2 (48.8 kHz) |
+| ss_cold | 76.8 / 76.3 (13.9 kHz) | 75.3 / 71.7 (121 kHz) | 67.9 / 62.7 (10.6 kHz) | 73.4 / 89.0 (1.11 kHz) | 94.9 (45.9 kHz) |
+| ss_hot | 76.6 / 76.4 (12.6 kHz) | 74.9 / 71.4 (111 kHz) | 93.9 / 73.2 (7.7 kHz) | 76.7 / 89.2 (0.97 kHz) | 86.5 (42.1 kHz) |
+| ff_cold | 74.2 / 73.6 (15.8 kHz) | 73.9 / 70.2 (139 kHz) | 63.2 / 58.5 (11.9 kHz) | 72.7 / 89.2 (1.35 kHz) | 79.8 (55.3 kHz) |
+| ff_hot | 75.8 / 75.4 (14.2 kHz) | 73.5 / 70.0 (124 kHz) | 116.2 / 73.3 (3.4 kHz) | 77.1 / 89.3 (1.18 kHz) | 69.4 (21.8 kHz) |
+
+The reference column of this run is the bias schematic inside a filter of extracted transconductors, whose loads on `vbn` moved its figures by a few degrees.
 
 The DAC has no linear loop. Its I1 and I2 diodes close only a local loop each, and the Schmitt trigger on each code pin is positive feedback by design.
 
