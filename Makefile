@@ -2,11 +2,12 @@ CONFIG := signoff/mahogany.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: sim test pending pytest gds rules signoff blocks crossings plots clean
+.PHONY: sim test pending pytest gds rules signoff blocks crossings plots layout-plots clean
 
-GDS := build/gm/gm.gds
+CELLS := gm bias dac
+GDS := $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
-# The filter benches run on the extracted gm, so its GDS is drawn first.
+# The filter benches run on the extracted cells, so their GDS files are drawn first.
 sim: $(GDS)
 	signoff sim $(CONFIG) ac thd function --corner tt --samples 0 -j 3
 
@@ -19,18 +20,31 @@ pending:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Always redrawn, since a planted layout fault rebuilds through this target
+# Always redrawn, since a planted fault rebuilds its layout through this target
 gds:
 	$(KLAYOUT_PYTHON) layout/gm.py
+	$(KLAYOUT_PYTHON) layout/bias.py
+	$(KLAYOUT_PYTHON) layout/dac.py
 
-$(GDS): layout/gm.py
+# bias and dac draw with the Canvas of layout/gm.py
+build/gm/gm.gds: layout/gm.py design/gm.sp
 	$(KLAYOUT_PYTHON) layout/gm.py
 
+build/bias/bias.gds: layout/bias.py layout/gm.py design/bias.sp
+	$(KLAYOUT_PYTHON) layout/bias.py
+
+build/dac/dac.gds: layout/dac.py layout/gm.py design/dac.sp
+	$(KLAYOUT_PYTHON) layout/dac.py
+
 rules: $(GDS)
-	$(PYTHON) layout/rules.py $(GDS) gm
+	$(PYTHON) layout/rules.py build/gm/gm.gds gm
+	$(PYTHON) layout/rules.py build/bias/bias.gds bias
+	$(PYTHON) layout/rules.py build/dac/dac.gds dac
 
 signoff: $(GDS)
 	signoff run signoff/gm.toml
+	signoff run signoff/bias.toml
+	signoff run signoff/dac.toml
 	signoff run $(CONFIG)
 
 blocks: $(GDS)
@@ -45,6 +59,12 @@ crossings: $(GDS)
 # Datasheet plots, from the spec folder of the last signoff run
 plots:
 	$(PYTHON) doc/plots.py
+
+# Pictures of the drawn cells, doc/CELL_layout.png
+layout-plots: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py gm
+	$(KLAYOUT_PYTHON) layout/plot.py bias
+	$(KLAYOUT_PYTHON) layout/plot.py dac
 
 clean:
 	rm -rf build spec
