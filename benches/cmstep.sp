@@ -1,9 +1,13 @@
 mahogany-biquad common-mode step bench, 10 mV on vcm, codes 0 and 15
 .include $ROOT/design/biquad.sp
+.include $ROOT/benches/reference_replicas.sp
 .param code=0
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 {vdd}
+
+* reference branches, read from copies outside the bias cell
+xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 
 * source and load
 vvcm vcm_src 0 pwl(0 0.35 0.5m 0.35 0.51m 0.36)
@@ -31,7 +35,7 @@ foreach code_value 0 15
   alterparam code = $code_value
   reset
   tran 2u 4m 0 2u
-  let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+  let branch_ratio = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids]/@n.xreplica.xpb.nsg13_lv_pmos[ids])
   echo "branch_ratio = $&branch_ratio"
   let n1_cm = (v(xdut.n1p)+v(xdut.n1n))/2
   let out_cm = (v(outp)+v(outn))/2

@@ -1,10 +1,14 @@
 mahogany-biquad noise bench, code 8, input-referred 5 to 500 Hz
 .include $ROOT/design/biquad.sp
+.include $ROOT/benches/reference_replicas.sp
 .param code=8
 .option sparse
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 {vdd}
+
+* reference branches, read from copies outside the bias cell
+xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 
 * source and load
 vvcm vcm_src 0 0.35
@@ -29,9 +33,9 @@ rcode0 code0_src code0 1k
 
 .control
 op
-let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
+let iref_na = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])*1e9
 echo "iref_na = $&iref_na"
-let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+let branch_ratio = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids]/@n.xreplica.xpb.nsg13_lv_pmos[ids])
 echo "branch_ratio = $&branch_ratio"
 noise v(outp,outn) vdiff dec 20 5 500
 setplot noise1

@@ -1,9 +1,13 @@
 mahogany-biquad overdrive bench, 100 mVpp at 100 Hz raised to 1 Vpp for three periods, code 8
 .include $ROOT/design/biquad.sp
+.include $ROOT/benches/reference_replicas.sp
 .param code=8 burst=225m
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 {vdd}
+
+* reference branches, read from copies outside the bias cell
+xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 
 * source and load
 * The burst adds 225 mV a side from 5 ms, and an equal source of opposite sign takes it away
@@ -34,14 +38,14 @@ rcode0 code0_src code0 1k
 .save v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(vcm)
 .control
 op
-let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
+let iref_na = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])*1e9
 echo "iref_na = $&iref_na"
-let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+let branch_ratio = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids]/@n.xreplica.xpb.nsg13_lv_pmos[ids])
 echo "branch_ratio = $&branch_ratio"
 
 * overdrive
 tran 10u 50m 0 10u
-let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+let branch_ratio = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids]/@n.xreplica.xpb.nsg13_lv_pmos[ids])
 echo "branch_ratio = $&branch_ratio"
 let vout = v(outp)-v(outn)
 let n1_cm = (v(xdut.n1p)+v(xdut.n1n))/2

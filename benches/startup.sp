@@ -1,9 +1,13 @@
 mahogany-biquad startup bench, 10 us and 1 ms supply ramps, code 0
 .include $ROOT/design/biquad.sp
+.include $ROOT/benches/reference_replicas.sp
 .param code=0 ramp=10u
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
+
+* reference branches, read from copies outside the bias cell
+xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 
 * source and load
 vvcm vcm_src 0 0.35
@@ -25,18 +29,18 @@ rcode2 code2_src code2 1k
 rcode1 code1_src code1 1k
 rcode0 code0_src code0 1k
 
-.save v(outp) v(outn) v(vcm) @n.xdut.xbias.xpa.nsg13_lv_pmos[ids]
+.save v(outp) v(outn) v(vcm) @n.xreplica.xpa.nsg13_lv_pmos[ids]
 .control
 tran 5u 10m 0 5u uic
 let cm = (v(outp)+v(outn))/2
-let reference = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])
+let reference = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])
 wrdata startup_10us.txt cm v(vcm) reference
 
 alterparam ramp=1m
 reset
 tran 5u 10m 0 5u uic
 let cm = (v(outp)+v(outn))/2
-let reference = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])
+let reference = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])
 wrdata startup_1ms.txt cm v(vcm) reference
 .endc
 .end

@@ -1,5 +1,6 @@
 """The branch replicas of the gm block bench must stay copies of the cell's devices."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -57,3 +58,43 @@ def test_reference_replica_matches_the_cell(name):
     assert copy[4] == model
     assert sorted(copy[5:]) == sorted(cell[name][5:])
     assert copy[:4] == ['0' if net == 'vss' else 'c' + net for net in nets]
+
+
+# Filter and block benches on the drawn bias cell
+
+def filter_decks():
+    text = (ROOT / 'signoff/mahogany.toml').read_text()
+    return sorted(set(re.findall(r'^deck = "([^"]+)"', text, re.M)))
+
+
+def replica_instances(text):
+    return [line.split() for line in text.splitlines()
+            if line.split() and line.split()[-1] == 'reference_replicas' and not line.startswith('.')]
+
+
+@pytest.mark.parametrize('deck', filter_decks())
+def test_no_probe_inside_the_bias_cell(deck):
+    text = (ROOT / deck).read_text()
+    probes = re.findall(r'@\w+\.(?:\w+\.)*xbias\.\w+', text, re.I)
+    assert not probes, f'{deck} probes {probes[0]}, a device that the extracted bias cell renumbers'
+
+
+@pytest.mark.parametrize('deck', [deck for deck in filter_decks()
+                                  if 'reference_replicas' in (ROOT / deck).read_text()])
+def test_replica_instance_follows_the_cell(deck):
+    text = (ROOT / deck).read_text()
+    assert '.include $ROOT/benches/reference_replicas.sp' in text
+    instances = replica_instances(text)
+    assert len(instances) == 1
+    subckt = (ROOT / 'benches/reference_replicas.sp').read_text()
+    ports = re.search(r'^\.subckt reference_replicas (.*)$', subckt, re.M).group(1).split()
+    nets = dict(zip(ports, instances[0][1:-1]))
+    assert len(nets) == len(ports) == len(instances[0]) - 2
+    cell = nets['rs'][:-len('rs')]
+    level = cell[:-len('xbias.')]
+    assert cell.endswith('xbias.')
+    assert nets['vdd'] == 'vdd'
+    for port in ('vbp', 'vbn'):
+        assert nets[port] == level + port
+    for port in ('rs', 'fold', 'mb', 'start'):
+        assert nets[port] == cell + port

@@ -1,4 +1,5 @@
 dac_codes: I1 over the 16 codes, I2 and supply current
+.include $ROOT/benches/reference_replicas.sp
 
 * supplies
 Vsup vdd 0 dc {vdd}
@@ -6,6 +7,7 @@ Vcell vdd_cell 0 dc {vdd}
 
 * unit line vbn from the real reference
 xbias vdd 0 vbp vbn bias
+xreplica vdd vbp vbn xbias.rs xbias.fold xbias.mb xbias.start reference_replicas
 
 * code pins through 1 kOhm
 Vcode3 pin3 0 dc 0
@@ -83,7 +85,7 @@ let c0_units = 15*i1[0]/(i1[15] - i1[0])
 let tail_min_v = vecmin(tail)
 let vbn_v = v(vbn)
 let ref_vds_v = v(xbias.mb)
-let iref_na = abs(@n.xbias.xpa.nsg13_lv_pmos[ids])*1e9
+let iref_na = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])*1e9
 echo "i2_na = $&i2_na"
 echo "ratio8 = $&ratio8"
 echo "idd_na = $&idd_na"

@@ -1,10 +1,12 @@
 * gm block bench: Gm, K, output conductance, headroom and common mode at DC
+.include $ROOT/benches/reference_replicas.sp
 .csparam vdd_level = {vdd}
 
 * supply, reference and code DAC
 vsup vdd 0 {vdd}
 vcell vdd vddcell 0
 xbias vdd 0 vbp vbn bias
+xreplica vdd vbp vbn xbias.rs xbias.fold xbias.mb xbias.start reference_replicas
 xdac vdd 0 vbn code3 code2 code1 code0 vb1 vb2 dac
 
 * code pins through 1 kOhm, set by the sweeps below
@@ -198,8 +200,8 @@ destroy all
 * A unit on vbp carries an eighth of the reference, so iu_na follows the real bias cell.
 op
 let k8_dc = i(vq_m3pb) / i(vq_m2pb)
-let refv[0] = abs(@n.xbias.xpa.nsg13_lv_pmos[ids])
-let refv[1] = abs(@n.xbias.xnb.nsg13_lv_nmos[ids])
+let refv[0] = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])
+let refv[1] = abs(@n.xreplica.xnb.nsg13_lv_nmos[ids])
 echo "k8_dc = $&k8_dc"
 destroy all
 let iref_na = refv[0] * 1e9
