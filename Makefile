@@ -2,7 +2,7 @@ CONFIG := signoff/mahogany.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: sim test pending pytest gds rules signoff blocks crossings plots layout-plots clean
+.PHONY: sim test pending pytest gds rules signoff blocks crossings loops plots layout-plots clean
 
 CELLS := gm bias dac
 GDS := $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
@@ -55,6 +55,13 @@ CROSSINGS := ss_cold_lowr,ss_cold_highv,ff_hot_lowv,ff_hot_highr,sf_hot,sf_cold,
 
 crossings: $(GDS)
 	signoff sim crossings/crossings.toml bias_op dac_codes gm_dc ac --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# Loop gain of every loop in the blocks, extracted and schematic, run outside CI
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+loops: $(GDS)
+	signoff sim loops/loops.toml loops --corner $(CORNERS) --samples 0 -j 3 --out build/loops/extracted
+	signoff sim loops/loops.toml loops --corner $(CORNERS) --schematic --samples 0 -j 3 --out build/loops/schematic
 
 # Datasheet plots, from the spec folder of the last signoff run
 plots:
