@@ -41,11 +41,13 @@ DECK = """loop gain of {name} at code {code}
 .include {header}
 .include {netlist}
 .include {biquad}
+.include {replicas}
 {probe_cell}
 .param code={code}
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad_probe
 vsup vdd 0 {{vdd}}
+xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 vvcm vcm_src 0 0.35
 rvcm vcm_src vcm 10k
 vinp inp_src 0 0.35
@@ -67,7 +69,7 @@ rcode0 code0_src code0 1k
 set num_threads=1
 set wr_vecnames
 op
-let ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+let ratio = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids]/@n.xreplica.xpb.nsg13_lv_pmos[ids])
 wrdata {name}_op.txt ratio
 alter @v.xdut.{instance}.vloop_probe[acmag] = 1
 alter @i.xdut.{instance}.iloop_probe[acmag] = 0
@@ -199,7 +201,8 @@ def measure(directory, header, netlist, name, loop, code):
     probe = probe_cell(text, loop) + '\n' + top
     tag = f'{name}_code{code}'
     deck = DECK.format(name=tag, code=code, header=include_path(header, 'header'),
-                       netlist=include_path(netlist, 'netlist'), biquad=biquad, probe_cell=probe,
+                       netlist=include_path(netlist, 'netlist'), biquad=biquad,
+                       replicas=include_path(ROOT / 'benches/reference_replicas.sp', 'replicas'), probe_cell=probe,
                        instance=INSTANCE[loop.cell], node=loop.node, node_path=node_path, points=POINTS_PER_DECADE,
                        start=START, stop=STOP)
     outputs = [f'{tag}_op.txt', f'{tag}_voltage.txt', f'{tag}_current.txt']

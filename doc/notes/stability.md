@@ -1,6 +1,6 @@
 # Loop stability
 
-Every feedback loop inside the blocks is probed with a loop-gain bench, and every one keeps at least 59° of phase margin at the five corners on the schematic. This note explains the probe, gives the table and tells the story of the I2 sink line, whose margin was about one degree until its follower got a bypass capacitor.
+Every feedback loop inside the blocks is probed with a loop-gain bench. Every one keeps at least 59° of phase margin at the five corners on the schematic, and at least 51° on the extracted cells, where the reference's diode loop at ff_hot is the lowest. This note explains the probe, gives the table and tells the story of the I2 sink line, whose margin was about one degree until its follower got a bypass capacitor.
 
 ## Probe
 
@@ -44,7 +44,14 @@ The reference does not depend on the code, so only its code-0 figure is given. O
 | ff_cold | 74.2 / 73.6 (15.8 kHz) | 73.9 / 70.2 (139 kHz) | 63.2 / 58.5 (11.9 kHz) | 72.7 / 89.2 (1.35 kHz) | 79.8 (55.3 kHz) |
 | ff_hot | 75.8 / 75.4 (14.2 kHz) | 73.5 / 70.0 (124 kHz) | 116.2 / 73.3 (3.4 kHz) | 77.1 / 89.3 (1.18 kHz) | 69.4 (21.8 kHz) |
 
-The reference column of this run is the bias schematic inside a filter of extracted transconductors, whose loads on `vbn` moved its figures by a few degrees.
+The reference column of this run is the bias schematic inside a filter of extracted transconductors. With the bias cell drawn as well, the reference loop alone (`benches/loop_gain.py reference` through a scratch configuration that includes `signoff/mahogany.toml`, commit 2f1c4a0) gives:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase margin | 58.2° | 71.0° | 61.0° | 55.8° | 51.5° |
+| Crossover | 24.6 kHz | 29.5 kHz | 22.5 kHz | 26.5 kHz | 12.0 kHz |
+
+The drawn cell's wiring on `vbn` and the filter's gate lines move the loop's second pole down. The margin still holds 50°, and the reference settles within the start-up row's time (`bias_startup` and `startup`).
 
 The DAC has no linear loop. Its I1 and I2 diodes close only a local loop each, and the Schmitt trigger on each code pin is positive feedback by design.
 
