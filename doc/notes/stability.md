@@ -44,7 +44,7 @@ The reference does not depend on the code, so only its code-0 figure is given. O
 | ff_cold | 74.2 / 73.6 (15.8 kHz) | 73.9 / 70.2 (139 kHz) | 63.2 / 58.5 (11.9 kHz) | 72.7 / 89.2 (1.35 kHz) | 79.8 (55.3 kHz) |
 | ff_hot | 75.8 / 75.4 (14.2 kHz) | 73.5 / 70.0 (124 kHz) | 116.2 / 73.3 (3.4 kHz) | 77.1 / 89.3 (1.18 kHz) | 69.4 (21.8 kHz) |
 
-The reference column of this run is the bias schematic inside a filter of extracted transconductors. With the bias cell drawn as well, the reference loop alone (`benches/loop_gain.py reference` through a scratch configuration that includes `signoff/mahogany.toml`, commit 2f1c4a0) gives:
+The reference column of this run is the bias schematic inside a filter of extracted transconductors. With the bias cell drawn as well, the reference loop alone (`benches/loop_gain.py reference` through a scratch configuration that includes `signoff/mahogany.toml`, commit dbcf964) gives:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
