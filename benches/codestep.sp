@@ -1,10 +1,12 @@
 mahogany-biquad code step bench, code 8 to 0 while running, 50 mV differential input
 .include $ROOT/design/biquad.sp
+.include $ROOT/benches/reference_replicas.sp
 .param edge=1u
 .csparam edge_time = {edge}
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 {vdd}
+xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 
 * source and load
 vvcm vcm_src 0 0.35
@@ -32,9 +34,9 @@ rtick tick 0 1meg
 .save v(outp) v(outn) i(vsup)
 .control
 op
-let iref_na = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids])*1e9
+let iref_na = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])*1e9
 echo "iref_na = $&iref_na"
-let branch_ratio = abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[ids]/@n.xdut.xbias.xpb.nsg13_lv_pmos[ids])
+let branch_ratio = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids]/@n.xreplica.xpb.nsg13_lv_pmos[ids])
 echo "branch_ratio = $&branch_ratio"
 tran 10u 25m 0 10u
 let vd = v(outp)-v(outn)
