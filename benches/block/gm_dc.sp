@@ -37,7 +37,7 @@ rhp hp ref 1
 rhn hn ref 1
 clp outp 0 2p
 cln outn 0 2p
-itest outn outp 0
+itest outn outp dc 0 ac 0
 
 xgm vddcell 0 inp inn outp outn vcm vbp vbn vb1 vb2 gm
 
@@ -252,18 +252,13 @@ alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
-* The test current is 0.1 pA, no more than the configuration's abstol, so the solver
-* resolves currents to 0.1 fA for these two points.
-option abstol=1e-16
-alter itest dc=0.1p
-op
-let gov[0] = v(outp) - v(outn)
-destroy all
-alter itest dc=-0.1p
-op
-let gov[1] = v(outp) - v(outn)
-destroy all
-let go_ns = 0.4p / (gov[0] - gov[1]) * 1e9
+* The conductance is read from a 1 mHz AC current at the operating point. Two operating
+* points with 0.1 pA of test current needed an abstol of 0.1 fA, at which the op of the
+* extracted cell failed at ss_cold.
+alter @itest[acmag] = 1
+ac lin 1 1m 1m
+let zout = real(v(outp) - v(outn))
+let go_ns = 2 / zout * 1e9
 let go_pct = go_ns / gm0_ns * 100
 echo "go_ns = $&go_ns"
 echo "go_pct = $&go_pct"
