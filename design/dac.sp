@@ -73,10 +73,9 @@ Xdump8 vdd vss tail8 vss sg13_lv_nmos w=2.4u l=0.13u
 .ends dac
 
 * Schmitt trigger and switch drive for one code pin, on = code and off = not code.
-* Apart from the input stacks, the supply reaches the driver only through long PMOS sources
-* of about 0.3 uA, so little flows while the pin sits mid-rail. A switch gate rises through
-* its source and falls through a one-unit sink on vbn, so at a change the steering and dump
-* switches overlap for some microseconds and the tail always has a path.
+* A switch gate rises through a 2 um PMOS and falls through a one-unit sink on vbn into its
+* own 37 fF, so the switch that turns on is up within a microsecond and the other lets go
+* over several, and the tail always has a path.
 .subckt dac_driver vdd vss vbn code off on
 
 * input stacks, long to keep the shoot-through small while the pin crosses
@@ -86,24 +85,28 @@ Xlower1 lower code vss vss sg13_lv_nmos w=0.15u l=20u
 Xlower2 low code lower vss sg13_lv_nmos w=0.15u l=20u
 
 * hysteresis, the middle node of the stack that is off is pulled toward the other rail
-Xlift_source lift vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-Xlift lower high lift vdd sg13_lv_pmos w=0.15u l=0.13u
+* Each middle node is fed by one stack device in saturation and one weak-inversion device,
+* so it gets 37 fF of its own. Without it a Newton step of ngspice at the switching
+* instant threw the node to tens of volts and the transient stopped (see the note on the
+* crossings).
+Xlift vdd low lower vss sg13_lv_nmos w=0.15u l=20u
 Xdrop upper low vss vdd sg13_lv_pmos w=0.15u l=20u
+Xupper_cap upper vss cap_cmim w=5u l=5u
+Xlower_cap lower vss cap_cmim w=5u l=5u
 
-* high = code
-Xbuffer_source buffer_feed vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-Xbuffer_p high low buffer_feed vdd sg13_lv_pmos w=0.15u l=0.13u
+* high = code, its pull-up long to limit the shoot-through
+Xbuffer_p high low vdd vdd sg13_lv_pmos w=0.15u l=20u
 Xbuffer_n high low vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * steering switch gate
-Xon_source on_feed vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-Xon_p on low on_feed vdd sg13_lv_pmos w=0.15u l=0.13u
+Xon_p on low vdd vdd sg13_lv_pmos w=0.15u l=2u
 Xon_n on low on_drain vss sg13_lv_nmos w=0.15u l=0.13u
 Xon_sink on_drain vbn vss vss sg13_lv_nmos w=0.5u l=5u
+Xon_cap on vss cap_cmim w=5u l=5u
 
 * dump switch gate
-Xoff_source off_feed vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-Xoff_p off high off_feed vdd sg13_lv_pmos w=0.15u l=0.13u
+Xoff_p off high vdd vdd sg13_lv_pmos w=0.15u l=2u
 Xoff_n off high off_drain vss sg13_lv_nmos w=0.15u l=0.13u
 Xoff_sink off_drain vbn vss vss sg13_lv_nmos w=0.5u l=5u
+Xoff_cap off vss cap_cmim w=5u l=5u
 .ends dac_driver
