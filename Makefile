@@ -40,7 +40,7 @@ blocks: $(GDS)
 CROSSINGS := ss_cold_lowr,ss_cold_highv,ff_hot_lowv,ff_hot_highr,sf_hot,sf_cold,fs_hot,fs_cold_lowv,fs_cold
 
 crossings: $(GDS)
-	signoff sim crossings/crossings.toml bias_op dac_codes gm_dc ac --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	signoff sim crossings/crossings.toml bias_op dac_codes gm_dc ac codestep --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 # Datasheet plots, from the spec folder of the last signoff run
 plots:
