@@ -6,8 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gm  # noqa: E402  registers the kit's PCells
-from gm import (DEVICE_GAP, DUMMY_LENGTH, ISLAND_GAP, PAD, ROW_GAP, TAP_TO_DEVICE, TAP_WIDTH,  # noqa: E402
-                X0, Canvas, Device, Piece, draw_mos, micron, param, place_spines, route_row, snap)
+from gm import (CAP_GAP, DEVICE_GAP, DUMMY_LENGTH, ISLAND_GAP, PAD, ROW_GAP, TAP_TO_DEVICE,  # noqa: E402
+                TAP_WIDTH, X0, Canvas, Device, Piece, draw_cap_segment, draw_mos, micron, param, place_spines,
+                route_row, snap)
 
 ROOT = gm.ROOT
 SCHEMATIC = ROOT / 'design/dac.sp'
@@ -41,6 +42,7 @@ SHORT_GAP = 0.9
 ISLAND_MARGIN = 1.4
 DRIVER_ROW = 120.0
 BLOCK_GAP = 4.0
+CAPS_PER_ROW = 8
 
 
 def fail(message):
@@ -62,7 +64,7 @@ def read_subcircuits(path):
     for line in lines:
         words = line.split()
         if words[0] == '.subckt':
-            current = circuits[words[1]] = {'ports': words[2:], 'devices': [], 'instances': []}
+            current = circuits[words[1]] = {'ports': words[2:], 'devices': [], 'caps': [], 'instances': []}
         elif words[0] == '.ends':
             current = None
         elif words[0].startswith('x') and current is not None:
@@ -73,6 +75,8 @@ def read_subcircuits(path):
             elif model in ('sg13_lv_nmos', 'sg13_lv_pmos'):
                 current['devices'].append(Device(name, nets, model, micron(params['w']), micron(params['l']),
                                                  int(params.get('ng', 1))))
+            elif model == 'cap_cmim' and current is not circuits.get('dac'):
+                current['caps'].append(Device(name, nets, model, micron(params['w']), micron(params['l']), 1))
             else:
                 fail(f'{name}: no drawing for {model} (a drawn cell has no wire loads)')
     return circuits
@@ -82,7 +86,7 @@ def flatten(circuits):
     """The DAC's own devices, and each driver's devices with their nets named as in the flat netlist."""
     if 'dac' not in circuits:
         fail(f'{SCHEMATIC.name} has no subcircuit dac')
-    drivers = []
+    drivers, caps = [], []
     for name, nets, kind in circuits['dac']['instances']:
         inner = circuits.get(kind)
         if inner is None or inner['instances'] or len(inner['ports']) != len(nets):
@@ -90,7 +94,9 @@ def flatten(circuits):
         outer = dict(zip(inner['ports'], nets))
         drivers.append([Device(f'{name}.{device.name}', [outer.get(net, f'{name}_{net}') for net in device.nets],
                                device.model, device.w, device.l, device.ng) for device in inner['devices']])
-    return circuits['dac']['devices'], drivers
+        caps += [Device(f'{name}.{cap.name}', [outer.get(net, f'{name}_{net}') for net in cap.nets],
+                        cap.model, cap.w, cap.l, 1) for cap in inner['caps']]
+    return circuits['dac']['devices'], drivers, caps
 
 
 def pieces_of(device, count):
@@ -238,29 +244,41 @@ def spread(terminal, direction):
 
 
 def row_width(pieces):
+    if pieces and pieces[0].model == 'cap_cmim':
+        return sum(piece.w + 1.2 for piece in pieces) + CAP_GAP * (len(pieces) - 1)
     return arrange(pieces)[-1]['right']
+
+
+def draw_any_row(pieces, x0):
+    if pieces and pieces[0].model == 'cap_cmim':
+        return draw_cap_segment(CANVAS, {piece.name: piece for piece in pieces}, pieces, x0, 0.0)
+    return draw_row(pieces, x0)
 
 
 # Layout
 
 def main():
-    devices, drivers = flatten(read_subcircuits(SCHEMATIC))
+    devices, drivers, caps = flatten(read_subcircuits(SCHEMATIC))
     array, placed = array_rows(devices)
     switches = [piece for device in devices if device.name not in placed
                 for piece in pieces_of(device, device.ng)]
     controls = driver_rows(drivers)
+    cap_rows = [caps[index:index + CAPS_PER_ROW] for index in range(0, len(caps), CAPS_PER_ROW)]
 
-    # Rows from the bottom: the drivers, the switches, then the array, each block centred
-    # on one axis. The drivers sit a block gap below, away from the matched devices.
+    # Rows from the bottom: the drivers' capacitors, the drivers, the switches, then the
+    # array, each block centred on one axis. The drivers sit a block gap below, away from
+    # the matched devices.
+    controls = cap_rows + controls
     rows = controls + [switches] + array
-    gaps = [BLOCK_GAP if index in (len(controls), len(controls) + 1) else 0.0 for index in range(len(rows))]
+    gaps = [BLOCK_GAP if index in (len(cap_rows), len(controls), len(controls) + 1) and index else 0.0
+            for index in range(len(rows))]
     widths = [row_width(row) for row in rows]
     middle = X0 + max(widths) / 2
 
     drawn = []
     for index, row in enumerate(rows):
         CANVAS.cell = CANVAS.layout.create_cell(f'dac_row{index}')
-        terminals, top = draw_row(row, snap(middle - widths[index] / 2))
+        terminals, top = draw_any_row(row, snap(middle - widths[index] / 2))
         drawn.append((CANVAS.cell, terminals, top))
     CANVAS.cell = CANVAS.top
     spines = place_spines([terminals for _, terminals, _ in drawn])

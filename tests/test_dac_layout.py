@@ -16,6 +16,7 @@ Xsteer0 vb1 on0 tail0 vss sg13_lv_nmos w=0.3u l=0.13u
 Xinv low code vss vss sg13_lv_nmos w=0.15u
 + l=0.13u
 Xon on low vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+Xon_cap on vss cap_cmim w=5u l=5u
 .ends dac_driver
 """
 
@@ -23,7 +24,7 @@ Xon on low vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 def test_driver_nets_take_the_flat_names(tmp_path):
     netlist = tmp_path / "dac.sp"
     netlist.write_text(DRIVEN)
-    devices, drivers = dac.flatten(dac.read_subcircuits(netlist))
+    devices, drivers, caps = dac.flatten(dac.read_subcircuits(netlist))
 
     assert [device.name for device in devices] == ["xsteer0"]
     inverter, switch = drivers[0]
@@ -31,6 +32,7 @@ def test_driver_nets_take_the_flat_names(tmp_path):
     assert inverter.nets == ["xdrive0_low", "code0", "vss", "vss"]
     assert inverter.l == pytest.approx(0.13)
     assert switch.nets == ["on0", "xdrive0_low", "vdd", "vdd"]
+    assert [(cap.name, cap.nets) for cap in caps] == [("xdrive0.xon_cap", ["on0", "vss"])]
 
 
 def test_wire_load_is_refused(tmp_path):
@@ -40,8 +42,15 @@ def test_wire_load_is_refused(tmp_path):
         dac.read_subcircuits(netlist)
 
 
+def test_capacitor_in_the_dac_itself_is_refused(tmp_path):
+    netlist = tmp_path / "dac.sp"
+    netlist.write_text(DRIVEN.replace(".ends dac\n", "Xhold vb1 vss cap_cmim w=5u l=5u\n.ends dac\n", 1))
+    with pytest.raises(SystemExit, match="xhold"):
+        dac.read_subcircuits(netlist)
+
+
 def test_array_holds_every_sink_once_around_one_centre():
-    devices, _ = dac.flatten(dac.read_subcircuits(dac.SCHEMATIC))
+    devices, _, _ = dac.flatten(dac.read_subcircuits(dac.SCHEMATIC))
     rows, placed = dac.array_rows(devices)
     sinks, diodes = rows[:-1], rows[-1]
 
