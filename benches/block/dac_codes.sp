@@ -9,11 +9,15 @@ Vcell vdd_cell 0 dc {vdd}
 xbias vdd 0 vbp vbn bias
 xreplica vdd vbp vbn xbias.rs xbias.fold xbias.mb xbias.start reference_replicas
 
-* code pins through 1 kOhm
-Vcode3 pin3 0 dc 0
-Vcode2 pin2 0 dc 0
-Vcode1 pin1 0 dc 0
-Vcode0 pin0 0 dc 0
+* code pins through 1 kOhm, counting up one code every 0.4 ms with 1 us edges
+* The codes are stepped in one transient rather than by an operating point each, because
+* from scratch the operating point of the extracted cell at ss_cold failed at code 12.
+.param slot=0.4m
+* 16 slots, the length of the transient below
+Vcode0 pin0 0 pulse(0 {vdd} {slot} 1u 1u {slot - 1u} {2*slot})
+Vcode1 pin1 0 pulse(0 {vdd} {2*slot} 1u 1u {2*slot - 1u} {4*slot})
+Vcode2 pin2 0 pulse(0 {vdd} {4*slot} 1u 1u {4*slot - 1u} {8*slot})
+Vcode3 pin3 0 pulse(0 {vdd} {8*slot} 1u 1u {8*slot - 1u} {16*slot})
 Rcode3 pin3 code3 1k
 Rcode2 pin2 code2 1k
 Rcode1 pin1 code1 1k
@@ -33,42 +37,35 @@ Xcopy2_1 load2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 Xcopy2_2 load2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 Xcopy2_3 load2 vb2 vdd vdd sg13_lv_pmos w=4u l=10u
 
-.csparam vdd_level = {vdd}
+.csparam slot_time = {slot}
 
 .control
 set num_threads=1
 
-* code sweep; results go in vectors made before the first op, because a
-* vector made after it lives in that op's plot and is gone at the next one
+* code sweep, each code read at the end of its slot
+save all @n.xreplica.xpa.nsg13_lv_pmos[ids]
+tran 2u 6.4m 0 2u
 let i1 = vector(16)
 let tail = vector(16)
-let other = vector(2)
+let tail_wave = min(min(v(xdac.tail0), v(xdac.tail1)), min(v(xdac.tail2), v(xdac.tail3)))
+let tail_wave = min(tail_wave, min(v(xdac.tail_base1), v(xdac.tail8)))
+let load1 = i(vload1)
 let code = 0
 while code < 16
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8)
-  let level0 = bit0*vdd_level
-  let level1 = bit1*vdd_level
-  let level2 = bit2*vdd_level
-  let level3 = bit3*vdd_level
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  alter vcode3 dc = $&level3
-  op
-  let i1[code] = i(vload1)/4*1e9
-  let tail[code] = min(min(v(xdac.tail0), v(xdac.tail1)), min(v(xdac.tail2), v(xdac.tail3)))
-  let tail[code] = min(tail[code], min(v(xdac.tail_base1), v(xdac.tail8)))
-  if code = 8
-    let other[0] = i(vload2)/4*1e9
-  end
-  if code = 15
-    let other[1] = -i(vcell)*1e9
-  end
+  let sample_time = (code + 1)*slot_time - 2u
+  meas tran load1_at find load1 at=$&sample_time
+  meas tran tail_at find tail_wave at=$&sample_time
+  let i1[code] = load1_at/4*1e9
+  let tail[code] = tail_at
   let code = code + 1
 end
+let sample_time = 9*slot_time - 2u
+meas tran load2_at find i(vload2) at=$&sample_time
+let sample_time = 16*slot_time - 2u
+meas tran cell_at find i(vcell) at=$&sample_time
+let other = vector(2)
+let other[0] = load2_at/4*1e9
+let other[1] = -cell_at*1e9
 
 * figures
 let code = 0
@@ -83,9 +80,10 @@ let ratio8 = i1[8]/i2_na
 let idd_na = other[1]
 let c0_units = 15*i1[0]/(i1[15] - i1[0])
 let tail_min_v = vecmin(tail)
-let vbn_v = v(vbn)
-let ref_vds_v = v(xbias.mb)
-let iref_na = abs(@n.xreplica.xpa.nsg13_lv_pmos[ids])*1e9
+meas tran vbn_v find v(vbn) at=$&sample_time
+meas tran ref_vds_v find v(xbias.mb) at=$&sample_time
+meas tran reference_current find @n.xreplica.xpa.nsg13_lv_pmos[ids] at=$&sample_time
+let iref_na = abs(reference_current)*1e9
 echo "i2_na = $&i2_na"
 echo "ratio8 = $&ratio8"
 echo "idd_na = $&idd_na"
