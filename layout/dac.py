@@ -42,7 +42,8 @@ SHORT_GAP = 0.9
 ISLAND_MARGIN = 1.4
 DRIVER_ROW = 120.0
 BLOCK_GAP = 4.0
-CAPS_PER_ROW = 8
+# One row only: a spine from a lower row would cross the stack pads of the row above.
+CAPS_PER_ROW = 16
 
 
 def fail(message):
