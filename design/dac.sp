@@ -74,8 +74,10 @@ Xdump8 vdd vss tail8 vss sg13_lv_nmos w=2.4u l=0.13u
 
 * Schmitt trigger and switch drive for one code pin, on = code and off = not code.
 * A switch gate rises through a 2 um PMOS and falls through a one-unit sink on vbn into its
-* own 37 fF, so the switch that turns on is up within a microsecond and the other lets go
-* over several, and the tail always has a path.
+* own 38 fF, so the switch that turns on is up within a microsecond, the other lets go over
+* several, and the tail always has a path. No node of the driver hangs on a current source
+* alone, because ngspice's Newton steps threw such nodes to tens of volts at the switching
+* instant and stopped the transient (see the note on the crossings).
 .subckt dac_driver vdd vss vbn code off on
 
 * input stacks, long to keep the shoot-through small while the pin crosses
@@ -85,28 +87,31 @@ Xlower1 lower code vss vss sg13_lv_nmos w=0.15u l=20u
 Xlower2 low code lower vss sg13_lv_nmos w=0.15u l=20u
 
 * hysteresis, the middle node of the stack that is off is pulled toward the other rail
-* Each middle node is fed by one stack device in saturation and one weak-inversion device,
-* so it gets 37 fF of its own. Without it a Newton step of ngspice at the switching
-* instant threw the node to tens of volts and the transient stopped (see the note on the
-* crossings).
 Xlift vdd low lower vss sg13_lv_nmos w=0.15u l=20u
 Xdrop upper low vss vdd sg13_lv_pmos w=0.15u l=20u
-Xupper_cap upper vss cap_cmim w=5u l=5u
-Xlower_cap lower vss cap_cmim w=5u l=5u
+
+* stack middles
+* Each middle is held only by a device in weak inversion when its stack turns on, so it gets
+* a capacitor that bounds every Newton step. The top plate goes to vss, because the MIM's
+* 55 mOhm series resistor on so weak a node made the .op at ss_cold fail gmin stepping.
+Xupper_cap vss upper cap_cmim w=5u l=5u
+Xlower_cap vss lower cap_cmim w=5u l=5u
 
 * high = code, its pull-up long to limit the shoot-through
 Xbuffer_p high low vdd vdd sg13_lv_pmos w=0.15u l=20u
 Xbuffer_n high low vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * steering switch gate
+* The pull-up is 2 um long. At 20 um its gate capacitance kicked the switch gate 0.3 V
+* above vdd when the driving node rose.
 Xon_p on low vdd vdd sg13_lv_pmos w=0.15u l=2u
 Xon_n on low on_drain vss sg13_lv_nmos w=0.15u l=0.13u
 Xon_sink on_drain vbn vss vss sg13_lv_nmos w=0.5u l=5u
-Xon_cap on vss cap_cmim w=5u l=5u
+Xon_cap vss on cap_cmim w=5u l=5u
 
 * dump switch gate
 Xoff_p off high vdd vdd sg13_lv_pmos w=0.15u l=2u
 Xoff_n off high off_drain vss sg13_lv_nmos w=0.15u l=0.13u
 Xoff_sink off_drain vbn vss vss sg13_lv_nmos w=0.5u l=5u
-Xoff_cap off vss cap_cmim w=5u l=5u
+Xoff_cap vss off cap_cmim w=5u l=5u
 .ends dac_driver
