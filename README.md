@@ -34,9 +34,9 @@ Each transconductor is a gate-driven, source-degenerated PMOS pair in weak inver
 
 ## Results
 
-The design has changed since the run that the datasheet and the table below come from. `gm` was resized for matching (replica pair, its sink and the I1 copies at four times the area, follower sinks at two units, tails at 10.75 units), the filter capacitors were made larger so that the cutoff at code 8 is about 730 Hz and both reach rows hold, and each code pin now drives a Schmitt trigger. Runs of the present design are in the notes on DC gain over mismatch and on the crossings, for example 730.7 Hz at code 8 and tt, 96.2 Hz for the highest code-0 cutoff (ff_hot) and 1033 Hz for the lowest code-15 cutoff (ss_hot) from `signoff sim signoff/mahogany.toml ac codes` on the extracted cell of 5d89dc5. Regenerating the datasheet is listed in `signoff/pending`.
+All three cells are now drawn (`gm`, `bias` and `dac`), and every filter row runs on their extracted netlists. Only the filter capacitors and the top level remain schematic. The datasheet and the table below still come from an older run (commit c051225), made before `gm` was resized, the filter capacitors grew for about 730 Hz at code 8, the DAC got its Schmitt drivers and the sink line its bypass. Regenerating them is listed in `signoff/pending`. Runs of the present design are in the notes (loop stability, DC gain over mismatch, the crossings) and in the output of `signoff run`.
 
-The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with every row, the dynamic range at each code, the special cases and the plots. The filter's figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 7` of commit c051225, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing. In every filter row the four transconductors are the netlist extracted from the drawn `gm` cell (Magic, with wiring capacitance), while `bias` and `dac` are still simulated from their schematics (`signoff` prints these rows as "on the schematic" for that reason). `gm_stability` is from `signoff run signoff/gm.toml -j 7` of commit 7459282, whose `gm` is the same, on the extracted cell alone (SIGNOFF PASS: zero DRC errors, LVS match).
+The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with every row, the dynamic range at each code, the special cases and the plots. The filter's figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 7` of commit c051225, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing. In every filter row the four transconductors are the netlist extracted from the drawn `gm` cell (Magic, with wiring capacitance), while `bias` and `dac` were simulated from their schematics in that run. `gm_stability` is from `signoff run signoff/gm.toml -j 7` of commit 7459282, whose `gm` is the same, on the extracted cell alone (SIGNOFF PASS: zero DRC errors, LVS match).
 
 | Row | Specification | tt | Worst corner |
 |---|---|---|---|
@@ -60,45 +60,50 @@ The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with 
 
 Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV), smallest dynamic range of the model over the 16 codes 49.3 dB (ff_cold, at least 48). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. After three periods of 1 Vpp differential at 100 Hz, code 8, the output returns to within 0.5 mV of the undisturbed run in 0.99 to 1.92 ms (ss_hot, at most 3 ms), and the common modes of n1 and of the outputs are then within 2.40 mV of `vcm` (ff_hot, at most 5 mV), which is their offset before the burst. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
 
-The drawn `gm` is 227.5 × 162.2 µm (36,907 µm², as `layout/gm.py` prints it for commit 5d89dc5), drawn by `layout/gm.py` from the kit's PCells; `doc/gm_layout.png` shows it. The figures above were simulated on its first drawing, which was 416.9 × 197.2 µm (82,227 µm²).
+The cells are drawn by `layout/gm.py`, `layout/bias.py` and `layout/dac.py` from the kit's PCells (`doc/gm_layout.png`, `doc/bias_layout.png`, `doc/dac_layout.png`). At commit 2138632 their scripts print 230.4 × 174.2 µm for `gm` (40,136 µm²), 344.2 × 62.9 µm for `bias` (21,641 µm²) and 129.2 × 130.8 µm for `dac` (16,906 µm²).
 
 Everything that is not met or not built yet is listed, with its figure or reason, in `signoff/pending`.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. There are two configurations:
+The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. There are four configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/gm.toml` | analog | the drawn `gm` cell: zero DRC errors in the kit's deck, an LVS match, extraction, and the row `gm_stability` on the extracted cell at the five corners; the planted layout fault |
-| `signoff/mahogany.toml` | models | every locked row of the filter at the five corners and over mismatch, the project's own rows, and the planted circuit faults, with the extracted `gm` in all four positions |
+| `signoff/gm.toml` | analog | the drawn `gm` cell: DRC, LVS, extraction, and the row `gm_stability` on the extracted cell at the five corners (the diode loops, the CMFB and the ring of the I2 sink line); two planted faults |
+| `signoff/bias.toml` | analog | the drawn `bias` cell: DRC, LVS, extraction, and its start-up from a 10 µs and a 1 ms supply ramp |
+| `signoff/dac.toml` | analog | the drawn `dac` cell: DRC, LVS, extraction, I1/I2 at code 8 and I1 rising at every code |
+| `signoff/mahogany.toml` | models | every locked row of the filter at the five corners and over mismatch, the project's own rows, and the planted circuit faults, on the extracted cells |
 
-Each includes its locked limits file (`signoff/gm.limits.toml`, `signoff/mahogany.limits.toml`), which is never edited.
+`signoff/gm.toml` and `signoff/mahogany.toml` include their locked limits files (`signoff/gm.limits.toml`, `signoff/mahogany.limits.toml`), which are never edited. The rows of `bias.toml` and `dac.toml` are the project's own.
 
 The project also needs ngspice, KLayout's Python module in `$PYTHON_EXE` (for the layout script), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (the CI script installs them in a virtual environment).
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws `gm` if its GDS is missing, then runs the `ac`, `thd` and `function` benches at tt, on the extracted cell and without mismatch samples, and prints their figures |
-| `make test` | prints `signoff/pending`, runs the pytest suite, draws `gm`, measures its rules and runs `signoff run` on both configurations, as CI does |
-| `make gds` | draws `gm` from the kit's PCells into `build/gm/gm.gds` |
-| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of `build/gm/gm.gds` |
+| `make sim` | draws the cells if their GDS files are missing, then runs the `ac`, `thd` and `function` benches at tt, on the extracted cells and without mismatch samples, and prints their figures |
+| `make test` | prints `signoff/pending`, runs the pytest suite, draws the cells, measures their rules and runs `signoff run` on the four configurations, as CI does |
+| `make gds` | draws `gm`, `bias` and `dac` from the kit's PCells into `build/CELL/CELL.gds` |
+| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing of the three cells |
 | `make blocks` | runs the block benches `gm_dc`, `bias_op` and `dac_codes` at tt |
-| `make crossings` | runs the block benches and `ac` at the nine crossings of the note on the crossings (outside CI) |
+| `make crossings` | runs the block benches, `ac` and `codestep` at the nine crossings of the note on the crossings (outside CI) |
+| `make loops` | runs the loop-gain probe of every loop at the five corners, extracted and schematic (outside CI, the note on loop stability) |
 | `make plots` | draws the datasheet plots into `doc/` from `build/signoff/mahogany/spec`; `doc/plots.py FOLDER` reads another spec folder |
+| `make layout-plots` | draws the pictures of the three cells into `doc/` |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. Each bench's run time is in the note on bench run times.
+CI runs `.ci/run`, which installs what it uses, calls `make test` and prints its own CPU time at the end. Each bench's run time is in the note on bench run times.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `design/` | one hand-written ngspice subcircuit a file: `gm`, `bias`, `dac` and the top level `biquad` |
-| `benches/` | plain ngspice decks, one a bench, and `measure.py` for the transient figures |
+| `benches/` | plain ngspice decks, one a bench, `measure.py` for the transient figures, `loop_gain.py` for the loop gains, and `reference_replicas.sp`, the copies through which benches read the reference's branches |
 | `benches/block/` | block benches of `gm`, `bias` and `dac` |
 | `model/` | the Python model (`fit.py`, `biquad.py`), the ngspice runs it fits to (`spice.py` and its decks in `decks/`), and `bench.py`, the command bench `model` |
-| `layout/` | `gm.py`, the script that draws `gm`; `rules.py`, our own measurement of LU.b and the wide-metal spacing; `plot.py`, which draws `doc/gm_layout.png` |
-| `signoff/` | the two configurations, the locked limits and `pending` |
+| `layout/` | `gm.py`, `bias.py` and `dac.py`, the scripts that draw the cells; `rules.py`, our own measurement of LU.b and the wide-metal spacing; `plot.py`, which draws the cell pictures |
+| `signoff/` | the four configurations, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
+| `loops/` | the configuration of the loop-gain runs |
 | `tests/` | pytest for `measure.py`, `rules.py`, `plots.py`, the model and the `gm_dc` replicas, their test inputs in `cases/`, and the planted faults in `faults/` |
-| `doc/` | the datasheet, the design review table, design notes, and `plots.py` with the datasheet plots it draws (`plots.txt` names the run they come from); `gm_layout.png` is drawn by `layout/plot.py` |
+| `doc/` | the datasheet, the design review table, design notes, and `plots.py` with the datasheet plots it draws (`plots.txt` names the run they come from); the cell pictures are drawn by `layout/plot.py` |
