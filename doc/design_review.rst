@@ -328,3 +328,17 @@ design that showed it.
      - ``gm_stability`` with the planted fault ``gm_sink_bypass_missing``;
        ``ring_after_kick`` (``supplykick``) with ``gm_cmfb_caps_missing``; the loop table
        in the note on loop stability.
+   * - S2
+     - A plain deck with the code sequence 8, 0, 15 and 1 µs pin edges stopped with
+       "Timestep too small" at ss_cold on the MSB change and at ff_hot on the all-pin
+       change, and ``codestep`` only got through with 25 ns time points on its edge. The
+       code-change rows ran at tt only.
+     - major
+     - The Schmitt stack middles and the switch gates of each DAC driver were fed by one
+       device in saturation and one in weak inversion, with almost no capacitance of their
+       own, and ngspice's Newton steps threw them to tens of volts at the switching
+       instant. Each such node now has 37 fF of MIM to ``vss``, and each gate rises through
+       a single PMOS. ``dac_codes`` steps the codes in one transient.
+     - ``code_change`` and ``code_change_slow_edge`` at the five corners, with ``codestep``
+       running 8 to 0, 0 to 15 and 15 to 0 without added time points; ``make crossings``
+       includes ``codestep``.
