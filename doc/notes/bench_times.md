@@ -35,7 +35,19 @@ The times below are from `signoff run signoff/mahogany.toml -j 7` of commit f203
 
 The first whole run with the extracted cell (commit 81388c5) took 34 minutes on seven cores and 195 CPU-minutes, against 1,750 s of run time for the schematic. Single transients had grown ten to twenty times: `cmstep` took up to 908 s, `startup` up to 1,059 s. One millisecond of the `cmstep` deck at tt, run outside `signoff` two or three at a time, took 155 s with the configuration's abstol of 10 fA (713 time points), 87 s at 10 fA with the wiring capacitances left out, 14 s with 0.1 pA and 10 s with 1 pA, while the schematic netlist took 10 s at 10 fA (514 time points). Each extracted cell adds about 590 wiring capacitances, many of a few attofarads.
 
-At 1 pA the figures of `cmstep` (ss_cold), `thd` (tt), `startup` (ff_cold) and `gm_step` (ff_cold) agreed with those at 10 fA within 0.3%, apart from the tracking error of `cmstep` (0.147% against 0.142%, with a row of 10%), but in the whole run the 1 ms supply ramp of `startup` at ss_cold stopped with "Timestep too small" on `xbias.r1`, 0.52 ms into the ramp. With 0.1 pA it runs (3.19 ms, as at 10 fA), and so both configurations use 0.1 pA. The output conductance in `gm_dc` is read with a 0.1 pA test current, so that bench sets its own abstol of 0.1 fA for those two points.
+At 1 pA the figures of `cmstep` (ss_cold), `thd` (tt), `startup` (ff_cold) and `gm_step` (ff_cold) agreed with those at 10 fA within 0.3%, apart from the tracking error of `cmstep` (0.147% against 0.142%, with a row of 10%), but in the whole run the 1 ms supply ramp of `startup` at ss_cold stopped with "Timestep too small" on `xbias.r1`, 0.52 ms into the ramp. With 0.1 pA it runs (3.19 ms, as at 10 fA), and so both configurations use 0.1 pA. The output conductance in `gm_dc` was first read from two operating points with a 0.1 pA test current at an abstol of 0.1 fA. On the extracted cell at ss_cold that operating point failed, so it is now read from a 1 mHz AC current at the ordinary operating point.
+
+## Present times
+
+With the three cells drawn, these are the latest whole runs, each on eight cores shared with other work:
+
+| Run | Commit | Wall time | CPU time |
+|---|---|---|---|
+| `signoff run signoff/gm.toml` (two faults, each rerunning `gm_step` at five corners) | 8a37391 | 10.8 min | 31 CPU-minutes |
+| `signoff run signoff/dac.toml -j 5` | the merge of the DAC driver capacitors | 0.7 min | 2.6 CPU-minutes |
+| the spec check of `signoff run signoff/mahogany.toml -j 6`, ahead of the DAC driver change | dbcf964 | 34 min | not recorded |
+
+`gm_step` now runs a third transient per code, 0.3 ms of the `vb2` step at 0.1 µs steps, and it takes about 90 s a corner on the extracted cell. `supplykick` takes about 83 s a corner with the extracted `gm` (1.6 ms of trapezoidal steps of 0.5 µs). `codestep` runs the three code changes in one 20 ms transient. `.ci/run` prints its own CPU time at the end, which is the figure to hold under 200 CPU-minutes.
 
 ## With the schematic
 
