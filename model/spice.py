@@ -210,6 +210,18 @@ def reference_probes(instance):
     return tuple(f'@n.{instance}.{device}.nsg13_lv_pmos[ids]' for device in ('xpa', 'xpb'))
 
 
+def reference_replica(prefix):
+    """Deck lines of the reference's copies on the nets of the bias cell at prefix ('' or 'xdut.').
+
+    The extracted bias cell renumbers its devices, so the branch currents are read from
+    copies outside it (benches/reference_replicas.sp).
+    """
+    path = include_path(ROOT / 'benches/reference_replicas.sp', 'reference replicas')
+    nets = ' '.join(f'{prefix}{net}' for net in ('vbp', 'vbn'))
+    inner = ' '.join(f'{prefix}xbias.{net}' for net in ('rs', 'fold', 'mb', 'start'))
+    return f'.include "{path}"\nxreplica vdd {nets} {inner} reference_replicas'
+
+
 # Cell characterisation
 
 @dataclass
@@ -248,8 +260,9 @@ def characterise_cell(directory, header, netlist, vdd, reference=None):
     vdd = float(vdd)
     if not (math.isfinite(vdd) and vdd > 0):
         raise ModelError(f'supply {vdd} V is not a positive number')
-    probe_a, probe_b = reference or reference_probes('xbias')
-    common = dict(header=include_path(header, 'header'), netlist=include_path(netlist, 'netlist'),
+    probe_a, probe_b = reference or reference_probes('xreplica')
+    replica = '' if reference else reference_replica('')
+    common = dict(header=include_path(header, 'header'), netlist=include_path(netlist, 'netlist'), replica=replica,
                   vdd=number(vdd), reference_a=probe_a, reference_b=probe_b, points=POINTS_PER_DECADE,
                   ac_start=number(AC_START), ac_stop=number(AC_STOP))
 
@@ -522,8 +535,9 @@ def filter_response(directory, header, netlist, biquad_path, code=8, reference=N
     """The transistor filter under the ac bench's conditions at one code."""
     if code not in CODES:
         raise ModelError(f'code {code} is outside 0 to 15')
-    probe_a, probe_b = reference or reference_probes('xdut.xbias')
-    deck = fill(deck_template('filter.sp'), header=include_path(header, 'header'),
+    probe_a, probe_b = reference or reference_probes('xreplica')
+    replica = '' if reference else reference_replica('xdut.')
+    deck = fill(deck_template('filter.sp'), header=include_path(header, 'header'), replica=replica,
                 netlist=include_path(netlist, 'netlist'), biquad=include_path(biquad_path, 'filter netlist'),
                 code=int(code), reference_a=probe_a, reference_b=probe_b)
     run(deck, 'filter', directory, ['filter_op.txt', 'filter_ac.txt'])

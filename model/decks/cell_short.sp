@@ -7,6 +7,7 @@ mahogany-biquad model: gm cell with shorted outputs, 16 codes
 * supply, reference and code DAC
 vsup vdd 0 {{vdd}}
 xbias vdd 0 vbp vbn bias
+{{replica}}
 xdac vdd 0 vbn code3 code2 code1 code0 vb1 vb2 dac
 
 * code pins through 1 kOhm

@@ -6,6 +6,7 @@ mahogany-biquad model: transistor filter response
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad
 vsup vdd 0 {vdd}
+{{replica}}
 
 * source and load, as the ac bench
 vvcm vcm_src 0 0.35
