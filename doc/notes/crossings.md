@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The five sign-off corners pair slow process with low supply and fast process with high supply. The specification's ranges allow the other pairings too, so each block's shortest bench is run once at nine crossings of process, supply, temperature and passives. They are run outside CI by `make crossings`, whose configuration (`crossings/crossings.toml`) adds these corners to the filter's own.
+The five sign-off corners pair slow process with low supply and fast process with high supply. The specification's ranges allow the other pairings too, so each block's shortest bench and the code change bench `codestep` are run once at nine crossings of process, supply, temperature and passives. They are run outside CI by `make crossings`, whose configuration (`crossings/crossings.toml`) adds these corners to the filter's own.
 
 | Crossing | Process | VDD (V) | Temp (°C) | res, cap | Stresses |
 |---|---|---|---|---|---|
@@ -51,80 +51,73 @@ The highest code-8 cutoff is at fs_hot, 1105 Hz in that run, which is 1.287 time
 
 The replica sink is worth a warning here. Built as a stack of w=2u devices, it ran 11% above a unit at ss and took the code-8 cutoff at ss_cold_lowr to 1.32 times tt on the schematic, while every sign-off corner still passed. Any later recentring of the capacitors, the degeneration or the replica must be checked at fs_hot and ss_cold_lowr again.
 
-## Code change with slow pin edges
+## Code changes
 
-The bench `codestep` changes the code from 8 to 0 while the filter runs, with 1 µs (row `code_change`) and 10 µs (row `code_change_slow_edge`) edges on the code3 pin behind 1 kΩ. Up to commit cdd6b1b each code pin drove a pair of minimum-size inverters, and with 10 µs edges the deck stopped at every sign-off corner with "Timestep too small" on `xbias.r1` at 1.003 ms, 3 µs into the edge.
+The bench `codestep` lets the code fall from 8 to 0 at 1 ms while the filter runs, through the MSB pin alone, with a 1 µs edge for the row `code_change` and a 10 µs edge for `code_change_slow_edge`. At 12 ms every pin rises (0 to 15) and at 16 ms every pin falls (15 to 0), both with 1 µs edges. All pins are driven through 1 kΩ. The deck adds no time points of its own, so ngspice crosses the switching with whatever steps it chooses, as it would in an integrator's deck or under the tuning logic.
 
-### Cause
+### The stop
 
-The stop is numerical, but looking for it showed two real faults of the old driver.
+A plain deck with the code sequence 8, 0, 15 (1 µs edges, the MSB falling at 5 ms and every pin rising at 15 ms, schematic cells) used to stop with "Timestep too small" at 10 of the 15 corners we tried (the five sign-off corners, the nine crossings above and ff, 1.08 V, -40 °C). Among them were ss_cold at 5.0009 ms and ff_hot at 15.0008 ms. The inverter drivers of cdd6b1b stopped at 4 of the 15, all on the all-pin change.
 
-With a slow pin the first inverter's output rises slowly, while the second inverter, driven by that output, switches fast. So the steering gate fell before the dump gate was up, and both switches of the bit let go at once. In a copy of the tt deck run with a maximum step of 50 ns, `on3` was down to 0.05 V while `off3` had only reached 0.63 V, the tail of bit 3 fell from 0.82 V to 0.47 V and `vbn` dipped by 0.85 mV. The supply current peaked at 8.3 µA against its static 1.36 µA, most of it the shoot-through of the first inverter, which lasts as long as the pin sits near its threshold. With 1 µs edges the tail still fell to 0.69 V. The pins also had no hysteresis.
+To see which device goes first we compiled the kit's PSP103 source, outside the project, with a print of every instance's terminal voltages on each Newton iteration inside a time window, and rebuilt the node voltages of every iterate. At ss_cold the step of about 0.3 µs across the MSB switching went like this. In its third iteration the middle node `upper` of bit 3's trigger went to 8.7 V. In the next ones `lower` and `lift` of the trigger and the gate-stage nodes `on_feed` and `off_feed` went to tens of volts and then to 174 V, the switch gates took the tail of bit 3 and then `vb1` to -108 V, and from there the transconductors' high-impedance nodes reached 1e7 to 1e8 V, where the PSP junction model returns NaN. ngspice loads its OSDI devices from the last Newton iterate, also when it retries a rejected step with a shorter one, so after the first NaN every retry failed until the step was too small. The node named in the message is only the first node of the matrix (`xbias.r1`, `r9` or `rs`). The `rppd` string plays no part.
 
-The stop itself is a NaN in the Newton solution. With `set ngdebug` ngspice reports the node as NaN on every retry. ngspice loads its OSDI devices (the kit's PSP and r3_cmc models) from the last Newton iterate, also when it retries a rejected step with a shorter one, so once an iterate is NaN every retry is too until the step is too small. The node it names is only the first node of the netlist: with the transconductors placed ahead of the reference in a copy of the top level, the same stop names `xgm4.sp`. The NaN comes when a step of about 2 µs crosses the driver's switching while that switching disturbs a bias line that the filter shares. What was tried on the tt deck, each as a copy of the bench run outside the project:
-
-| Change | Result |
-|---|---|
-| abstol 1 pA, 0.1 pA or 10 fA | stops at 1.003 ms |
-| trtol 3, or trapezoidal integration, or rshunt of 10 TΩ on every node | stops at 1.003 ms |
-| the rppd string as twelve ideal 176 kΩ resistors | stops at 1.003 ms, still on `xbias.r1` |
-| the MIM's 55 mΩ series resistor at 0 or 1 Ω | stops at 1.003 ms |
-| 20 fF on each driver output | stops at 1.003 ms |
-| driver devices at l=1u instead of 0.13 µm | stops at 1.006 ms, the new switching instant |
-| without the filter capacitors (earlier run) | runs |
-| KLU, gmin 1e-11 or 1e-10, maxord 1, itl4 100, reltol 1e-3 | stops at about 1.003 ms |
-| the transconductors ahead of the reference in the netlist | stops at 1.003 ms, on `xgm4.sp` |
-| a maximum step of 50 ns | runs, with the figures above |
-| the same 10 µs ramp drawn in 20 pieces of 0.5 µs | runs, 0.100 mV of glitch as with 1 µs edges |
-| an extra inverter pair on the pin, driving nothing | runs |
-| an extra bit-3 group (driver, switches, eight units, own diode) on the pin, units on the filter's `vbn`, the filter's DAC held at code 8 | stops at 1.003 ms |
-| the same group with its units on an ideal copy of `vbn` | runs |
-| an extra DAC with its own reference on the pin, the filter's DAC held at code 8 | runs |
-| a keeper NMOS on the tail of bit 3, or `on3` pulled down through l=10u | stops at 1.003 ms |
-
-Holding the tail up does not avoid the NaN by itself, and the deck needs short steps across the switching whatever drives the switches. The same stop turned up while the new driver was sized: with its gate stages fed from `vb2` instead of from their own sources, the 10 µs power-up ramp of `startup` stopped 4.2 µs into the ramp at ss_cold.
+Every node that started a divergence sat between a saturated device and a device in weak inversion or an open switch. These were the middles of the input stacks (`upper` against `Xdrop`, `lower` against the `lift` chain), the node between each 0.15/20 µm source and its switch (`lift`, `buffer_feed`, `on_feed`, `off_feed`) and the switch gates, which had a few femtofarads. Such a node has almost no conductance in the linearised circuit, so one Newton step puts it wherever the current mismatch sends it, and the kit's PSP has no voltage limiting to bring it back. With the inverter drivers the switch gates crossed the rail within one step at the all-pin change and dragged the tails and `vb1` along.
 
 ### Fix
 
-Each code pin now drives a Schmitt trigger, and the switch gates are driven so that the switch that turns on is up long before the other lets go (`dac_driver` in the DAC's schematic):
+`dac_driver` keeps its six-transistor trigger and loses every node that is fed from a current source. Devices not listed are unchanged.
 
-| Stage | Devices | Purpose |
+| Device | Before | Now |
 |---|---|---|
-| input stacks | two PMOS 0.15/10 µm, two NMOS 0.15/20 µm, gates on the pin | the only devices the pin drives, long so that their shoot-through stays near 0.1 µA while the pin crosses |
-| hysteresis | a source into the middle of the NMOS stack, a PMOS 0.15/20 µm from the middle of the PMOS stack to ground | the middle node of the stack that is off is pulled toward the other rail, so the pin has to go further before that stack takes over |
-| buffer | a source, two short switches | `high` = code |
-| gate stages | per switch gate a source, two short switches and a sink of 0.5/5 µm on `vbn` | a gate rises in tens of nanoseconds and falls through one unit in some microseconds |
+| `Xlift` | PMOS 0.15/0.13 µm from `lift` to `lower`, gate `high`, fed by `Xlift_source` (PMOS 0.15/20 µm, gate on `vss`) | NMOS 0.15/20 µm from `vdd` to `lower`, gate `low` |
+| `Xbuffer_p` | PMOS 0.15/0.13 µm fed by `Xbuffer_source` (0.15/20 µm) | PMOS 0.15/20 µm from `vdd` |
+| `Xon_p`, `Xoff_p` | PMOS 0.15/0.13 µm fed by `Xon_source`, `Xoff_source` (0.15/20 µm) | PMOS 0.15/2 µm from `vdd` |
+| `Xupper_cap`, `Xlower_cap` | none | `cap_cmim` 5 by 5 µm (38 fF) from `upper` and `lower` to `vss` |
+| `Xon_cap`, `Xoff_cap` | none | `cap_cmim` 5 by 5 µm from `on` and `off` to `vss` |
 
-Every source is a PMOS of 0.15/20 µm with its gate on ground, about 0.3 µA at tt. All the supply current of the driver apart from the input stacks passes through them, and they do not depend on the reference, so the gates are defined as soon as the supply passes the PMOS threshold. Their gate leakage is the driver's static cost.
+`Xlift_source`, `Xbuffer_source`, `Xon_source` and `Xoff_source` are gone. The capacitors on the stack middles keep each Newton step there to a fraction of a volt. The capacitors on the switch gates make the falling gate follow the one-unit sink at 0.03 to 0.1 V/µs, so the bit's current moves over some microseconds and `vb1` never sees a step. The rising gate is up within a microsecond, well before the other one falls, so the tail keeps its path. The pull-ups are 2 µm long rather than 20 µm because the gate capacitance of a 20 µm device kicked `off` 0.3 V above `vdd` when `high` rose.
 
-`codestep` puts time points every 25 ns on the pin edge with a pulse source loaded by 1 MΩ only, so that ngspice takes short steps through the switching. With these time points the old driver also runs at every corner (7.1 µA of crowbar at tt, 23 and 27 µA at ff_cold and ff_hot, from copies of the bench), and the glitch is the same with either driver. The new figure `crowbar_ua` of `codestep` is the peak of the filter's supply current above its value at 0.99 ms, from the start of the edge to 10 µs after its end.
+Each capacitor has its top plate on `vss`. The kit's `cap_cmim` puts a 55 mΩ resistor in series with its top plate, and with that resistor on `upper` and `lower`, nodes with almost no conductance at DC, the `.op` at ss_cold failed gmin and source stepping and fell back to the 8 ms transient, and `codestep` took 557 s there instead of 164 s.
+
+Two other attempts on the way are worth knowing. A keeper trigger (an inverter whose output is held by weak devices gated by the buffer) oscillated between its two states within one Newton step at ff_cold and stopped there. Moving the 0.15/20 µm sources to the gate side of their switches, without the gate capacitors, slowed the fall through the source's own channel capacitance, but that capacitance is gone once the source turns off, and the gate then overshot below ground at six corners 7 to 20 µs after the edge.
+
+With a 200 µs ramp in a deck of the reference and the DAC, the trigger switches at these pin voltages.
+
+| Corner | rising pin, before / now (V) | falling pin, before / now (V) |
+|---|---|---|
+| tt | 0.68 / 0.70 | 0.41 / 0.40 |
+| ss_cold | 0.65 / 0.66 | 0.35 / 0.34 |
+| ss_hot | 0.62 / 0.63 | 0.36 / 0.34 |
+| ff_cold | 0.74 / 0.76 | 0.47 / 0.46 |
+| ff_hot | 0.75 / 0.74 | 0.47 / 0.47 |
+
+In the same deck with 1 µs edges, the tail of bit 3 stays within 46 mV below and 90 mV above its static voltage at every corner (before, 49 mV and 99 mV), and the falling gate is halfway down 5 µs after the edge at ff_hot, 9 µs at tt and 21 µs at ss_cold. The DAC's currents do not move. `signoff sim signoff/mahogany.toml dac_codes bias_op ac power --corner tt --schematic` gives I1 within 0.003% at every code, the same `bias_op` figures, fc8 712.77 Hz against 712.74 Hz and 2.4123 µW against 2.4151 µW. The 2.4 nA less is the gate leakage of the removed sources.
+
+`crowbar_ua` is now 1.4 to 5.3 µA, against 0.3 to 1.3 µA before. Most of the peak is the 2 µm pull-up charging its gate's 40 fF in some tens of nanoseconds, which costs about 50 fC. The input stacks are as they were.
+
+Slow edges on all four pins at once are not covered. With 10 µs edges on every pin the deck still stops at tt, 5 µs into the rising edge, when the four triggers flip within one step of about 2 µs, and so do the inverter drivers of cdd6b1b with an ideal 10 MΩ and 0.5 pF on each gate. A further 0.5 pF on `low` and `high` of the trigger got 14 of the 15 corners through. The bench therefore moves all pins with 1 µs edges and takes the slow edge on the MSB only.
 
 ### Results
 
-From `signoff sim signoff/mahogany.toml codestep --corner CORNER --schematic --samples 0 -j 2` on commit c4a43f1:
+The figures below are from `signoff sim signoff/mahogany.toml codestep --corner CORNER --samples 0 -j 1` at the five sign-off corners and `signoff sim crossings/crossings.toml codestep --corner CROSSINGS --samples 0 -j 2` at the nine crossings, on commit c00758e with the extracted `gm`. Both rows are met everywhere. The glitch and the settling are those of the 8 to 0 change, the all-pin columns give the largest excursion from the value just before the next change, and the crowbar is that of the 1 µs MSB edge.
 
-| Corner | glitch, 1 µs edge (mV) | glitch, 10 µs edge (mV) | crowbar, 1 µs edge (µA) | crowbar, 10 µs edge (µA) | supply before the edge (µA) |
-|---|---|---|---|---|---|
-| tt | 0.100 | 0.100 | 0.72 | 0.59 | 1.37 |
-| ss_cold | 0.042 | 0.042 | 0.52 | 0.36 | 0.92 |
-| ss_hot | 0.067 | 0.067 | 0.39 | 0.26 | 1.47 |
-| ff_cold | 0.169 | 0.169 | 1.29 | 1.06 | 1.19 |
-| ff_hot | 0.404 | 0.404 | 0.95 | 0.77 | 1.90 |
+| Corner | 8 to 0, 1 µs (mV) | 8 to 0, 10 µs (mV) | settle, 1 µs (ms) | 0 to 15 (mV) | 15 to 0 (mV) | crowbar (µA) |
+|---|---|---|---|---|---|---|
+| tt | 0.070 | 0.070 | 6.27 | 0.62 | 0.12 | 2.9 |
+| ss_cold | 0.012 | 0.012 | 5.15 | 0.69 | 0.02 | 2.3 |
+| ss_hot | 0.031 | 0.030 | 6.44 | 1.31 | 0.07 | 1.5 |
+| ff_cold | 0.131 | 0.131 | 3.23 | 0.46 | 0.17 | 5.3 |
+| ff_hot | 0.285 | 0.285 | 7.65 | 0.60 | 0.36 | 3.5 |
+| ss_cold_lowr | 0.016 | 0.016 | 4.31 | 1.58 | 0.03 | 2.3 |
+| ss_cold_highv | 0.018 | 0.018 | 6.51 | 0.67 | 0.03 | 4.2 |
+| ff_hot_lowv | 0.285 | 0.285 | 7.56 | 0.54 | 0.36 | 2.2 |
+| ff_hot_highr | 0.345 | 0.345 | 6.73 | 0.38 | 0.34 | 2.3 |
+| sf_hot | 0.144 | 0.144 | 3.60 | 2.08 | 0.18 | 2.1 |
+| sf_cold | 0.067 | 0.067 | 3.30 | 1.62 | 0.08 | 3.1 |
+| fs_hot | 0.084 | 0.084 | 5.42 | 0.60 | 0.14 | 1.7 |
+| fs_cold_lowv | 0.057 | 0.057 | 1.85 | 0.39 | 0.09 | 2.5 |
+| fs_cold | 0.054 | 0.054 | 5.31 | 0.44 | 0.10 | 4.5 |
 
-Both rows are met at tt (2 mV), and the glitch is the same as with the old driver at every corner (0.100 mV at tt with 1 µs edges on cdd6b1b). The crowbar peak is short. At tt with 10 µs edges, in a copy of the same deck with the supply current written out, the excess is above 0.2 µA for 70 ns, while the trigger flips and the gates charge, and below 0.14 µA for the rest of the edge, which is the shoot-through of the input stacks.
+The rising all-pin change moves the output by up to 2.1 mV (sf_hot), more than the 8 to 0 change. No row reads it yet.
 
-The trigger's thresholds, read where its output crosses mid-rail in a DAC and reference deck outside the project with 10 µs pin ramps, are:
-
-| Corner | falling pin (V) | rising pin (V) |
-|---|---|---|
-| tt | 0.35 | 0.72 |
-| ss_cold | 0.30 | 0.69 |
-| ss_hot | 0.28 | 0.66 |
-| ff_cold | 0.42 | 0.77 |
-| ff_hot | 0.41 | 0.78 |
-
-In the same deck the tail of bit 3 stays within 25 mV of its static voltage through both edges at every corner.
-
-The DAC's currents and the cutoffs did not move. `signoff sim signoff/mahogany.toml dac_codes codes --corner CORNER --schematic --samples 0 -j 2` on cdd6b1b and on c4a43f1 at tt, ss_cold and ff_hot give I1 at every code within 0.03% and every cutoff within 0.03% of each other, and the same `fc_step_min` (1.0639, 1.0677 and 1.0602). The static supply does rise by the sources' gate leakage. `signoff sim signoff/mahogany.toml power --corner tt --schematic --samples 0 -j 2` gives 2.3454 µW on cdd6b1b and 2.3494 µW on c4a43f1 (3.3 nA more), and the DAC's supply at code 15 in `dac_codes` goes from 108.4 to 111.8 nA at tt, 75.4 to 76.0 nA at ss_cold and 151.2 to 171.9 nA at ff_hot.
-
-The rest of the filter is unaffected. `signoff sim signoff/mahogany.toml startup function ac codes drift thd noise cmstep offset gm_dc bias_op dac_codes --corner CORNER --schematic --samples 0 -j 2` on c4a43f1 meets every row these benches carry at all five corners, and the start-up times of `startup` are within 2% of those of cdd6b1b.
+Both runs of the bench together took 123 s at tt, 164 s at ss_cold, 133 s at ss_hot, 166 s at ff_cold and 141 s at ff_hot, one `ngspice` at a time on a shared machine. On the schematic cells, the plain deck of the stop and the bench with both edges ran through at all fifteen corners named above.
