@@ -69,7 +69,7 @@ echo "crowbar_up_ua = $&crowbar_up_ua"
 
 * settle_ms is read from this record by measure.py, in a band of 1% of the final shift or
 * 10 uV (0.02% of the input), whichever is larger. The gain hardly moves with the code, so
-* the shift is under 0.1 mV and the 10 uV floor is the band. The record stops before the
+* the shift is under 0.4 mV and the 10 uV floor is the band. The record stops before the
 * pins rise, on a 10 us grid.
 linearize vd
 let t_first = time[0,1199]
