@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ModelError  # noqa: E402
-from model.spice import include_path, read_wrdata, run  # noqa: E402
+from model.spice import include_path, read_wrdata, reference_replica, run  # noqa: E402
 
 # A loop is broken at one node of one cell. The receivers move to the node's copy NODE_x,
 # a series source drives NODE_x from NODE, and a shunt source injects current into NODE. A
@@ -41,13 +41,12 @@ DECK = """loop gain of {name} at code {code}
 .include {header}
 .include {netlist}
 .include {biquad}
-.include {replicas}
+{replica}
 {probe_cell}
 .param code={code}
 
 xdut vdd 0 inp inn outp outn vcm code3 code2 code1 code0 biquad_probe
 vsup vdd 0 {{vdd}}
-xreplica vdd xdut.vbp xdut.vbn xdut.xbias.rs xdut.xbias.fold xdut.xbias.mb xdut.xbias.start reference_replicas
 vvcm vcm_src 0 0.35
 rvcm vcm_src vcm 10k
 vinp inp_src 0 0.35
@@ -202,7 +201,7 @@ def measure(directory, header, netlist, name, loop, code):
     tag = f'{name}_code{code}'
     deck = DECK.format(name=tag, code=code, header=include_path(header, 'header'),
                        netlist=include_path(netlist, 'netlist'), biquad=biquad,
-                       replicas=include_path(ROOT / 'benches/reference_replicas.sp', 'replicas'), probe_cell=probe,
+                       replica=reference_replica('xdut.'), probe_cell=probe,
                        instance=INSTANCE[loop.cell], node=loop.node, node_path=node_path, points=POINTS_PER_DECADE,
                        start=START, stop=STOP)
     outputs = [f'{tag}_op.txt', f'{tag}_voltage.txt', f'{tag}_current.txt']

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gm  # noqa: E402  registers the kit's PCells
-from gm import (CAP_GAP, DEVICE_GAP, DUMMY_LENGTH, ISLAND_GAP, PAD, ROW_GAP, TAP_TO_DEVICE,  # noqa: E402
+from gm import (DEVICE_GAP, DUMMY_LENGTH, ISLAND_GAP, PAD, ROW_GAP, TAP_TO_DEVICE,  # noqa: E402
                 TAP_WIDTH, X0, Canvas, Device, Piece, draw_cap_segment, draw_mos, micron, param, place_spines,
                 route_row, snap)
 
@@ -246,7 +246,7 @@ def spread(terminal, direction):
 
 def row_width(pieces):
     if pieces and pieces[0].model == 'cap_cmim':
-        return sum(piece.w + 1.2 for piece in pieces) + CAP_GAP * (len(pieces) - 1)
+        return gm.segment_width(CANVAS, pieces, {piece.name: piece for piece in pieces})
     return arrange(pieces)[-1]['right']
 
 
