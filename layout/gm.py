@@ -10,6 +10,16 @@ KIT = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2/libs.tech/klayo
 os.environ['KLAYOUT_PATH'] = str(KIT)
 sys.path[:0] = [str(KIT / 'python'), str(KIT / 'python/pycell4klayout-api/source/python')]
 
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary
+# folder and deletes them again, so two drawings started together (the builds of planted
+# faults) broke each other's import. Each run gets a folder of its own.
+import atexit  # noqa: E402
+import shutil  # noqa: E402
+import tempfile  # noqa: E402
+
+tempfile.tempdir = tempfile.mkdtemp(prefix='pcells-')
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
