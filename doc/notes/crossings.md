@@ -15,19 +15,21 @@ The five sign-off corners pair slow process with low supply and fast process wit
 
 ## Results
 
-The benches are `bias_op`, `dac_codes`, `gm_dc` and `ac`, with `gm` as its extracted layout and `bias` and `dac` as schematics. Every figure below is from one `make crossings` run on commit 0570ff8. Commit 5d89dc5 then made every filter capacitor 17% larger, which scales every cutoff by the same factor and leaves the ratios to tt as they are, and returned the output loads to w=5u l=10u. The whole set of crossings has not been run again since. `signoff sim crossings/crossings.toml gm_dc --corner ff_hot_highr,sf_cold` on the extracted cell of 5d89dc5 with the new DAC driver gave 144 mV of loop headroom and a 3.20 nA smallest branch at ff_hot_highr, and a 2.15 nA smallest branch at sf_cold.
+The benches are `bias_op`, `dac_codes`, `gm_dc` and `ac`, with `gm`, `bias` and `dac` all as netlists extracted from their drawn cells. Every figure below is from one `make crossings` run on commit a02d50c, which took 19.9 minutes on four of eight shared cores (62 CPU-minutes).
 
 | Crossing | Iref (nA) | branch ratio | start-up 10 µs / 1 ms (µs) | I1 code 0 / 15 (nA) | Gm code 8 (nS) | K0, K15 | loop headroom (mV) | smallest branch, code 0 (nA) | go (% of Gm) | fc8 (Hz) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_lowr | 26.2 | 0.935 | 37 / 647 | 4.81 / 62.0 | 511 | 0.106, 1.78 | 350 | 2.50 | 0.37 | 1046 | -0.039 |
-| ss_cold_highv | 21.4 | 0.940 | 48 / 523 | 3.84 / 49.5 | 407 | 0.112, 1.78 | 350 | 2.08 | 0.40 | 679 | -0.041 |
-| ff_hot_lowv | 44.0 | 0.991 | 47 / 341 | 7.20 / 97.5 | 503 | 0.109, 1.67 | 171 | 4.20 | 0.32 | 1046 | -0.004 |
-| ff_hot_highr | 35.8 | 0.996 | 48 / 323 | 5.85 / 79.2 | 422 | 0.101, 1.68 | 144 | 3.20 | 0.38 | 717 | -0.004 |
-| sf_hot | 34.7 | 0.974 | 46 / 398 | 5.83 / 77.2 | 382 | 0.125, 1.67 | 278 | 3.45 | 0.33 | 643 | -0.020 |
-| sf_cold | 21.6 | 0.947 | 43 / 543 | 3.83 / 50.0 | 397 | 0.110, 1.78 | 350 | 2.15 | 0.29 | 666 | -0.027 |
-| fs_hot | 43.6 | 0.982 | 53 / 428 | 7.21 / 96.2 | 534 | 0.114, 1.67 | 223 | 4.35 | 0.21 | 1105 | -0.014 |
-| fs_cold_lowv | 27.5 | 0.963 | 48 / 564 | 4.73 / 63.6 | 531 | 0.097, 1.80 | 350 | 2.42 | 0.16 | 1094 | -0.014 |
-| fs_cold | 27.6 | 0.967 | 52 / 460 | 4.69 / 63.4 | 512 | 0.098, 1.79 | 350 | 2.49 | 0.17 | 1053 | -0.014 |
+| ss_cold_lowr | 26.2 | 0.935 | 26 / 643 | 4.66 / 59.7 | 511 | 0.106, 1.78 | 350 | 2.50 | 0.36 | 900 | -0.041 |
+| ss_cold_highv | 21.4 | 0.940 | 27 / 513 | 3.72 / 47.6 | 407 | 0.112, 1.78 | 350 | 2.08 | 0.39 | 584 | -0.043 |
+| ff_hot_lowv | 44.0 | 0.991 | 54 / 338 | 6.83 / 92.6 | 503 | 0.108, 1.67 | 171 | 4.20 | 0.32 | 900 | -0.016 |
+| ff_hot_highr | 35.7 | 0.995 | 54 / 320 | 5.54 / 75.2 | 421 | 0.101, 1.68 | 144 | 3.20 | 0.39 | 616 | -0.016 |
+| sf_hot | 34.7 | 0.974 | 36 / 394 | 5.58 / 73.7 | 382 | 0.126, 1.67 | 278 | 3.45 | 0.33 | 551 | -0.029 |
+| sf_cold | 21.6 | 0.947 | 26 / 539 | 3.63 / 47.4 | 397 | 0.110, 1.78 | 350 | 2.15 | 0.29 | 572 | -0.032 |
+| fs_hot | 43.6 | 0.982 | 46 / 425 | 6.97 / 92.7 | 533 | 0.114, 1.67 | 223 | 4.35 | 0.21 | 953 | -0.017 |
+| fs_cold_lowv | 27.5 | 0.963 | 35 / 560 | 4.56 / 61.0 | 531 | 0.097, 1.80 | 350 | 2.42 | 0.16 | 942 | -0.017 |
+| fs_cold | 27.6 | 0.967 | 35 / 457 | 4.51 / 60.7 | 512 | 0.098, 1.79 | 350 | 2.49 | 0.17 | 907 | -0.017 |
+
+Every row of the configuration that these benches print holds at every crossing: the smallest branch is 2.08 nA (ss_cold_highv, at least 2), the loop headroom 144 mV (ff_hot_highr, at least 124), the output conductance 0.39% of Gm (at most 0.5%) and the start-up injector's residue 0.008 nA (at most 0.35).
 
 Iref, the start-up times and the smallest drain voltage of the reference come from `bias_op`; I1 from `dac_codes`; Gm, K (Gm at code 0 and 15 over Gm at code 8), loop headroom, the smallest branch and go from `gm_dc`; the branch ratio (I(xpa)/I(xpb) of the beta multiplier), fc8 and the DC gain from `ac`. A loop headroom of 350 mV is the output held at `vcm`, which is then the lowest of the watched nodes.
 
@@ -45,9 +47,9 @@ Output conductance at ff_hot_highr is 0.38% of Gm, inside its 0.5% row.
 
 ## What holds
 
-The reference starts and settles in every crossing, and the ratio of its two branch currents stays between 0.935 and 0.996, so no operating point landed in a false state. In this run the `.op` of `ac` converged by gmin stepping at every crossing (its logs), so the 8 ms power-up fallback was not needed; at ss_cold_highv that is owed to the rppd string sitting over its `vdd` well (see the design review).
+The reference starts and settles in every crossing, and the ratio of its two branch currents stays between 0.935 and 0.996, so no operating point landed in a false state. In this run the `.op` of `ac` and of `codestep` converged by gmin stepping at every crossing (their logs), so the 8 ms power-up fallback was not needed; at ss_cold_highv that is owed to the rppd string sitting over its `vdd` well (see the design review).
 
-The highest code-8 cutoff is at fs_hot, 1105 Hz in that run, which is 1.287 times the cutoff at tt (859 Hz, from `signoff sim signoff/mahogany.toml ac` on the extracted cell of the same commit), 1.0% inside the +30% bound. It is set by the same things as at ff_hot: the bcs resistor (about -10% R) raises the unit current and every Gm with it, and the bcs MIM (about -10% C) lowers every capacitance, while the fast NMOS leaves the loop's K nearly where it is at tt. The slow PMOS of fs does not move Gm, because Gm is tied to the reference resistor through the input pair's own slope factor. The lowest is sf_hot at 0.749 times tt.
+The highest code-8 cutoff is at fs_hot, 953 Hz in that run, which is 1.289 times the cutoff at tt (739.2 Hz, from `signoff run signoff/mahogany.toml -j 4` of the same commit), 1.1% inside the +30% bound. It is set by the same things as at ff_hot: the bcs resistor (about -10% R) raises the unit current and every Gm with it, and the bcs MIM (about -10% C) lowers every capacitance, while the fast NMOS leaves the loop's K nearly where it is at tt. The slow PMOS of fs does not move Gm, because Gm is tied to the reference resistor through the input pair's own slope factor. The lowest is sf_hot at 0.746 times tt.
 
 The replica sink is worth a warning here. Built as a stack of w=2u devices, it ran 11% above a unit at ss and took the code-8 cutoff at ss_cold_lowr to 1.32 times tt on the schematic, while every sign-off corner still passed. Any later recentring of the capacitors, the degeneration or the replica must be checked at fs_hot and ss_cold_lowr again.
 
@@ -99,25 +101,25 @@ Slow edges on all four pins at once are not covered. With 10 µs edges on every 
 
 ### Results
 
-The figures below are from `signoff sim signoff/mahogany.toml codestep --corner CORNER --samples 0 -j 1` at the five sign-off corners and `signoff sim crossings/crossings.toml codestep --corner CROSSINGS --samples 0 -j 2` at the nine crossings, on commit c00758e with the extracted `gm`. Both rows are met everywhere. The glitch and the settling are those of the 8 to 0 change, the all-pin columns give the largest excursion from the value just before the next change, and the crowbar is that of the 1 µs MSB edge.
+The figures below are from `signoff run signoff/mahogany.toml -j 4` at the five sign-off corners and from `make crossings` at the nine crossings, both on commit a02d50c with `gm`, `bias` and `dac` extracted. Both rows are met everywhere, 0.33 mV at worst (ff_hot_highr) against 2 mV. The glitch and the settling are those of the 8 to 0 change, the all-pin columns give the largest excursion from the value just before the next change, and the crowbar is that of the 1 µs MSB edge.
 
 | Corner | 8 to 0, 1 µs (mV) | 8 to 0, 10 µs (mV) | settle, 1 µs (ms) | 0 to 15 (mV) | 15 to 0 (mV) | crowbar (µA) |
 |---|---|---|---|---|---|---|
-| tt | 0.070 | 0.070 | 6.27 | 0.62 | 0.12 | 2.9 |
-| ss_cold | 0.012 | 0.012 | 5.15 | 0.69 | 0.02 | 2.3 |
-| ss_hot | 0.031 | 0.030 | 6.44 | 1.31 | 0.07 | 1.5 |
-| ff_cold | 0.131 | 0.131 | 3.23 | 0.46 | 0.17 | 5.3 |
-| ff_hot | 0.285 | 0.285 | 7.65 | 0.60 | 0.36 | 3.5 |
-| ss_cold_lowr | 0.016 | 0.016 | 4.31 | 1.58 | 0.03 | 2.3 |
-| ss_cold_highv | 0.018 | 0.018 | 6.51 | 0.67 | 0.03 | 4.2 |
-| ff_hot_lowv | 0.285 | 0.285 | 7.56 | 0.54 | 0.36 | 2.2 |
-| ff_hot_highr | 0.345 | 0.345 | 6.73 | 0.38 | 0.34 | 2.3 |
-| sf_hot | 0.144 | 0.144 | 3.60 | 2.08 | 0.18 | 2.1 |
-| sf_cold | 0.067 | 0.067 | 3.30 | 1.62 | 0.08 | 3.1 |
-| fs_hot | 0.084 | 0.084 | 5.42 | 0.60 | 0.14 | 1.7 |
-| fs_cold_lowv | 0.057 | 0.057 | 1.85 | 0.39 | 0.09 | 2.5 |
-| fs_cold | 0.054 | 0.054 | 5.31 | 0.44 | 0.10 | 4.5 |
+| tt | 0.053 | 0.053 | 1.29 | 0.57 | 0.05 | 2.9 |
+| ss_cold | 0.032 | 0.032 | 3.99 | 0.60 | 0.05 | 2.3 |
+| ss_hot | 0.028 | 0.028 | 3.81 | 1.20 | 0.05 | 1.5 |
+| ff_cold | 0.116 | 0.116 | 3.64 | 0.44 | 0.11 | 5.1 |
+| ff_hot | 0.268 | 0.268 | 3.66 | 0.35 | 0.29 | 3.4 |
+| ss_cold_lowr | 0.043 | 0.043 | 2.75 | 1.40 | 0.08 | 2.2 |
+| ss_cold_highv | 0.038 | 0.038 | 5.33 | 0.60 | 0.05 | 4.2 |
+| ff_hot_lowv | 0.268 | 0.268 | 3.84 | 0.33 | 0.28 | 2.1 |
+| ff_hot_highr | 0.329 | 0.329 | 7.27 | 0.35 | 0.29 | 2.2 |
+| sf_hot | 0.127 | 0.127 | 3.85 | 1.97 | 0.13 | 2.0 |
+| sf_cold | 0.053 | 0.053 | 3.06 | 1.51 | 0.04 | 3.0 |
+| fs_hot | 0.064 | 0.064 | 0.08 | 0.29 | 0.06 | 1.6 |
+| fs_cold_lowv | 0.042 | 0.042 | 1.23 | 0.37 | 0.03 | 2.5 |
+| fs_cold | 0.039 | 0.039 | 0.45 | 0.42 | 0.04 | 4.4 |
 
-The rising all-pin change moves the output by up to 2.1 mV (sf_hot), more than the 8 to 0 change. No row reads it yet.
+The rising all-pin change moves the output by up to 1.97 mV (sf_hot), more than the 8 to 0 change, and no row reads it. It stays under the 2 mV of the code-change rows at every corner of this run, with little room at sf_hot. The settling time runs from the edge until the output stays within 1% of its shift or 10 µV, whichever is larger. Where the shift is only some tens of microvolts (fs_hot, fs_cold), the output is inside that band within a fraction of a millisecond and the settling reads short.
 
-Both runs of the bench together took 123 s at tt, 164 s at ss_cold, 133 s at ss_hot, 166 s at ff_cold and 141 s at ff_hot, one `ngspice` at a time on a shared machine. On the schematic cells, the plain deck of the stop and the bench with both edges ran through at all fifteen corners named above.
+In the runs of c00758e, both runs of the bench together took 123 s at tt, 164 s at ss_cold, 133 s at ss_hot, 166 s at ff_cold and 141 s at ff_hot, one `ngspice` at a time on a shared machine. On the schematic cells, the plain deck of the stop and the bench with both edges ran through at all fifteen corners named above.
