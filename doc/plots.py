@@ -276,6 +276,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a signoff spec folder.")
     parser.add_argument("spec", nargs="?", default=ROOT / "build/signoff/mahogany/spec", type=Path)
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--run", help="the run that filled the spec folder, named in plots.txt")
     args = parser.parse_args(argv)
 
     try:
@@ -294,7 +295,8 @@ def main(argv=None):
     plot_thd_level(data["thd"], args.out / drawn[4], spec)
 
     today = datetime.date.today().isoformat()
-    (args.out / "plots.txt").write_text(f"{', '.join(drawn[:-1])} and {drawn[-1]} are drawn by doc/plots.py from {spec} on {today}.\n")
+    source = f"the spec folder of {args.run}" if args.run else spec
+    (args.out / "plots.txt").write_text(f"{', '.join(drawn[:-1])} and {drawn[-1]} are drawn by doc/plots.py from {source} on {today}.\n")
     return 0
 
 if __name__ == "__main__":

@@ -90,6 +90,13 @@ def test_draws_small_plots(spec, tmp_path):
     assert "doc/plots.py" in stamp[0] and str(spec) in stamp[0]
 
 
+def test_run_named_in_stamp(spec, tmp_path):
+    run = "signoff run signoff/mahogany.toml of commit 0000000"
+    assert plots.main([str(spec), "--out", str(tmp_path), "--run", run]) == 0
+    stamp = (tmp_path / "plots.txt").read_text()
+    assert f"the spec folder of {run}" in stamp and str(spec) not in stamp
+
+
 def test_thd_table_and_transistor_point():
     levels, distortion = plots.read_thd_csv(GOOD / "model" / "tt" / "model_thd_level.csv")
     assert levels[0] == 20 and distortion[0] == -60

@@ -34,33 +34,33 @@ Each transconductor is a gate-driven, source-degenerated PMOS pair in weak inver
 
 ## Results
 
-All three cells are now drawn (`gm`, `bias` and `dac`), and every filter row runs on their extracted netlists. Only the filter capacitors and the top level remain schematic. The datasheet and the table below still come from an older run (commit c051225), made before `gm` was resized, the filter capacitors grew for about 730 Hz at code 8, the DAC got its Schmitt drivers and the sink line its bypass. Regenerating them is listed in `signoff/pending`. Runs of the present design are in the notes (loop stability, DC gain over mismatch, the crossings) and in the output of `signoff run`.
+All three cells are drawn (`gm`, `bias` and `dac`), and every filter row runs on their extracted netlists. The filter capacitors and the top level remain schematic. The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with every row, the dynamic range at each code, the special cases and the plots.
 
-The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with every row, the dynamic range at each code, the special cases and the plots. The filter's figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 7` of commit c051225, whose verdict was SIGNOFF OPEN with only the rows of `signoff/pending` failing. In every filter row the four transconductors are the netlist extracted from the drawn `gm` cell (Magic, with wiring capacitance), while `bias` and `dac` were simulated from their schematics in that run. `gm_stability` is from `signoff run signoff/gm.toml -j 7` of commit 7459282, whose `gm` is the same, on the extracted cell alone (SIGNOFF PASS: zero DRC errors, LVS match).
+The figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 4` of commit a02d50c, which met all 36 rows (MAHFAULTS). `gm_stability` is from `signoff run signoff/gm.toml -j 2` of commit 7822df4 (SIGNOFF PASS, both planted faults caught), whose `gm` cell is that of a02d50c, on the extracted cell alone.
 
 | Row | Specification | tt | Worst corner |
 |---|---|---|---|
-| cutoff at code 8 | within ±30% of tt | 857 Hz | 0.823 (ss_cold) and 1.210 (ff_hot) of tt |
-| cutoff drift, -40 to 85 °C, code 8 | ±8% (stretch ±4%) | 1.90% | tt only |
-| lowest cutoff over the codes | at most 100 Hz | 90 Hz | 97 Hz (ff_hot) |
-| highest cutoff over the codes | at least 1 kHz | 1527 Hz | 1239 Hz (ss_hot) |
-| DC gain, 16 codes | 0 ±1 dB | -0.03 dB | -0.07 dB (ff_hot) |
-| peaking, 16 codes | at most 0.5 dB | 0.020 dB | 0.029 dB (ff_hot) |
-| DC gain over 20 mismatch samples, mean ± 3 sigma | 0 ±1 dB | -1.23 dB (missed, sigma 0.35 dB) | tt only |
-| THD, 100 mVpp at 100 Hz, code 8 | at most -40 dB | -49.4 dB | -42.8 dB (ss_cold) |
-| THD over 10 mismatch samples | at most -40 dB | -39.8 dB worst (missed) | tt only |
-| input noise, 5 to 500 Hz | at most 200 µVrms | 124 µVrms | 133 µVrms (ff_hot) |
-| power at code 15 | at most 2.5 µW | 2.34 µW | tt only |
-| 8 kHz rejection against 100 Hz, from power-up | at least 30 dB | 36.4 dB | 33.3 dB (ff_hot) |
-| start-up, 10 µs and 1 ms ramps | at most 5 ms | 1.80 ms | 3.19 ms (ss_cold) |
-| common-mode step overshoot | at most 20% | 0.31% | 1.56% (ss_cold) |
-| output offset sigma (stretch) | at most 5 mV | 6.37 mV (missed) | tt only |
-| `gm_stability`, extracted cell alone, codes 0 and 15 | at most 20% | 15.6% | 18.6% (ff_cold) |
-| model cutoff against the transistors, code 8 | at most 3% | 0.98% | 1.39% (ff_hot) |
+| cutoff at code 8 | within ±30% of tt | 739 Hz | 0.822 (ss_cold) and 1.195 (ff_hot) of tt |
+| cutoff drift, -40 to 85 °C, code 8 | ±8% (stretch ±4%) | 0.91% | tt only |
+| lowest cutoff over the codes | at most 100 Hz | 79 Hz | 98 Hz (ff_hot) |
+| highest cutoff over the codes | at least 1 kHz | 1310 Hz | 1053 Hz (ss_hot) |
+| DC gain, 16 codes | 0 ±1 dB | -0.030 dB | -0.057 dB (ff_hot) |
+| peaking, 16 codes | at most 0.5 dB | 0.016 dB | 0.024 dB (ff_hot) |
+| DC gain over 20 mismatch samples, mean ± 3 sigma | 0 ±1 dB | -0.46 to +0.64 dB | tt only |
+| THD, 100 mVpp at 100 Hz, code 8 | at most -40 dB | -48.2 dB | -41.9 dB (ss_cold) |
+| THD over 10 mismatch samples | at most -40 dB | -40.01 dB worst | tt only |
+| input noise, 5 to 500 Hz | at most 200 µVrms | 116 µVrms | 125 µVrms (ss_hot) |
+| power at code 15 | at most 2.5 µW | 2.41 µW | tt only |
+| 8 kHz rejection against 100 Hz, from power-up | at least 30 dB | 42.1 dB | 38.1 dB (ff_cold) |
+| start-up, 10 µs and 1 ms ramps | at most 5 ms | 1.77 ms | 3.12 ms (ss_cold) |
+| common-mode step overshoot | at most 20% | 0.58% | 2.16% (ss_cold) |
+| output offset sigma (stretch) | at most 5 mV | 4.999 mV | tt only |
+| `gm_stability`, extracted cell alone, codes 0 and 15 | at most 20% | 6.8% | 9.0% (ff_cold) |
+| model cutoff against the transistors, code 8 | at most 3% | 0.20% | 0.46% (ff_cold) |
 
-Rows of the project's own, with the same netlists: smallest branch at code 0 2.06 nA (ss_cold, at least 2), loop headroom 129 mV (ff_hot, at least 124), output conductance 0.395% of Gm (ff_hot, at most 0.5%), reference branch ratio 0.933 to 0.996 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs pin edges 0.08 mV of glitch at tt (at most 2 mV), smallest dynamic range of the model over the 16 codes 49.3 dB (ff_cold, at least 48). The block rows `loop_headroom`, `output_conductance` and `branch_floor` come from `gm_dc` with the extracted cell and the schematic `bias` and `dac`. After three periods of 1 Vpp differential at 100 Hz, code 8, the output returns to within 0.5 mV of the undisturbed run in 0.99 to 1.92 ms (ss_hot, at most 3 ms), and the common modes of n1 and of the outputs are then within 2.40 mV of `vcm` (ff_hot, at most 5 mV), which is their offset before the burst. At the crossings of the specification's ranges outside the five corners (`make crossings`), ff at 1.08 V and 85 °C with the slow resistor misses the loop headroom and the branch floor; see the note on the crossings.
+Rows of the project's own, with the same netlists: smallest branch at code 0 2.20 nA (ss_cold, at least 2), loop headroom 168 mV (ff_hot, at least 124), output conductance 0.37% of Gm (ss_cold, at most 0.5%), reference branch ratio 0.933 to 0.995 in every `.op`-based bench (0.8 to 1.25), code change 8 to 0 with 1 µs and 10 µs pin edges 0.27 mV of glitch at worst (ff_hot, at most 2 mV), ring after a 10 mV supply step 0.018 mV (ss_hot, at most 0.1 mV), smallest dynamic range of the model over the 16 codes 50.3 dB (ff_cold, at least 48). After three periods of 1 Vpp differential at 100 Hz, code 8, the output returns to within 0.5 mV of the undisturbed run in 1.19 to 2.31 ms (ss_hot, at most 3 ms), and the common modes are then within 2.39 mV of `vcm` (ff_hot, at most 5 mV). At the nine crossings of the specification's ranges outside the five corners (`make crossings` of a02d50c), every row that the crossing benches print holds, and the code-8 cutoff lies between 0.746 (sf_hot) and 1.289 (fs_hot) of tt; see the note on the crossings.
 
-The cells are drawn by `layout/gm.py`, `layout/bias.py` and `layout/dac.py` from the kit's PCells (`doc/gm_layout.png`, `doc/bias_layout.png`, `doc/dac_layout.png`). At commit 2138632 their scripts print 230.4 × 174.2 µm for `gm` (40,136 µm²), 344.2 × 62.9 µm for `bias` (21,641 µm²) and 129.2 × 130.8 µm for `dac` (16,906 µm²).
+The cells are drawn by `layout/gm.py`, `layout/bias.py` and `layout/dac.py` from the kit's PCells (`doc/gm_layout.png`, `doc/bias_layout.png`, `doc/dac_layout.png`). At commit a02d50c their scripts print 230.4 × 174.2 µm for `gm` (40,136 µm²), 344.2 × 62.9 µm for `bias` (21,641 µm²) and 129.2 × 130.8 µm for `dac` (16,906 µm²).
 
 Everything that is not met or not built yet is listed, with its figure or reason, in `signoff/pending`.
 
