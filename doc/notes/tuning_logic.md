@@ -76,7 +76,7 @@ From `signoff sim signoff/mahogany.toml tune_tb --corner tt --samples 0 -j 1` an
 | of which leakage | 35.38 nW | |
 | of which the clock gate | 16.98 nW | |
 
-The setup slack is that of `comp_out`, whose input delay is half a period. The block holds 28 flip-flops, the clock gate, five clock buffers and 185 other cells on 133 µm square.
+The setup slack is that of `comp_out`, whose input delay is half a period. The testbench runs in about a second and the flow in 2.9 minutes on two cores. The block holds 28 flip-flops, the clock gate, five clock buffers and 185 other cells on 133 µm square.
 
 ## Failures on the way
 
