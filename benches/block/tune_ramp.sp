@@ -1,4 +1,5 @@
 tune block bench: replica ramp at code 8 against Gm Vt/Ct, plain and chopped, and idle current
+.include $ROOT/design/tune.sp
 .include $ROOT/benches/reference_replicas.sp
 
 * 102 periods of the 1.024 MHz reference, the chopped run in two halves of 51 around a hold
