@@ -41,8 +41,21 @@ xpass_vbn_stack vbn_pass on vbn_replica vss sg13_lv_nmos w=0.3u l=0.13u
 xpull_vbn vbn_replica idle vbn_pull vss sg13_lv_nmos w=0.3u l=0.13u
 xpull_vbn_stack vbn_pull idle vss vss sg13_lv_nmos w=0.3u l=0.13u
 
+* isolation of vcm, and the idle replica's outputs
+* With its vcm and outputs left floating, the idle replica kept its output branches and its
+* CMFB running on the charge of its own nodes, which leaked away over tens of milliseconds
+* (10 nA 3 ms after power-up at tt). With vcm at vdd and the outputs at vss it settles
+* within a millisecond.
+xpass_vcm vcm on vcm_pass vss sg13_lv_nmos w=0.3u l=0.13u
+xpass_vcm_stack vcm_pass on vcm_replica vss sg13_lv_nmos w=0.3u l=0.13u
+xpull_vcm vcm_replica idle_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xpull_outp outp idle outp_pull vss sg13_lv_nmos w=0.3u l=0.13u
+xpull_outp_stack outp_pull idle vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpull_outn outn idle outn_pull vss sg13_lv_nmos w=0.3u l=0.13u
+xpull_outn_stack outn_pull idle vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * replica
-xreplica vdd vss inp inn outp outn vcm vbp_replica vbn_replica vb1_replica vb2_replica gm
+xreplica vdd vss inp inn outp outn vcm_replica vbp_replica vbn_replica vb1_replica vb2_replica gm
 
 * Vt and Vth divider
 * Twenty units on each side carry 2.5 times the reference, about 80 nA, through four
