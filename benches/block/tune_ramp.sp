@@ -6,7 +6,9 @@ tune block bench: replica ramp at code 8 against Gm Vt/Ct, plain and chopped, an
 * of 256 periods
 .param f_ref=1.024e6 periods=102 hold_periods=256
 .param span={periods/f_ref} hold_span={hold_periods/f_ref}
-.param ramp=10u t_enable=3m t_first=3.5m gap=100u edge=10n
+* The idle replica needs 0.8 ms after en at ss_cold to come within 0.1% of its current,
+* so the first release waits 1.5 ms.
+.param ramp=10u t_enable=3m t_first=4.5m gap=100u edge=10n
 .param t_second={t_first + span + gap}
 .param t_hold={t_second + span/2}
 .param t_chop={t_hold + 1/f_ref}
