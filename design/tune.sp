@@ -4,7 +4,8 @@
 
 * enable phases
 * The pass switches and the rail pulls of a line take non-overlapping phases, so that a
-* shared line never sees a path to a rail, even for a gate delay.
+* shared line never sees a path to a rail, even for a gate delay. The gates drive a few fF,
+* so their NMOS are minimum size, where the kit's NMOS also leaks least.
 xen_invert_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xen_invert_p en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xen_buffer_n en_buffered en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -35,7 +36,7 @@ xpull_vb2 vb2_replica idle_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 
 * isolation of vbn
 * The kit's NMOS leaks more at longer l (1.9 nA at l=0.5u, ff_hot, VGS=0), so these are
-* short and stacked, about 0.1 nA at ff_hot.
+* short and stacked, under 0.1 nA at ff_hot.
 xpass_vbn vbn on vbn_pass vss sg13_lv_nmos w=0.3u l=0.13u
 xpass_vbn_stack vbn_pass on vbn_replica vss sg13_lv_nmos w=0.3u l=0.13u
 xpull_vbn vbn_replica idle vbn_pull vss sg13_lv_nmos w=0.3u l=0.13u
@@ -61,6 +62,7 @@ xreplica vdd vss inp inn outp outn vcm_replica vbp_replica vbn_replica vb1_repli
 * Twenty units on each side carry 2.5 times the reference, about 80 nA, through four
 * sections of two bars. Vt spans the middle two sections and Vth all four, so Vth/Vt is
 * exactly 2. The midpoint sits on vcm and takes only the difference of the two sources.
+* Bars stay under 350 um, as in bias.
 xsource vthp vbp_replica vdd vdd sg13_lv_pmos w=20u l=10u ng=20
 xr1 vthp r1 vss rppd w=0.5u l=340u b=0
 xr2 r1 vtp vss rppd w=0.5u l=340u b=0
@@ -142,6 +144,7 @@ xrst_invert_n rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrst_invert_p rst_b rst vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xrst_buffer_n rst_buffered rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrst_buffer_p rst_buffered rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+* 12 kOhm at ss_cold empties Ct in a few microseconds, and its channel holds under 1 fC.
 xreset vop rst_buffered von vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends tune
