@@ -82,4 +82,4 @@ Nominal devices have no offset to remove, so the chopper was also run with the k
 
 ## Idle current
 
-The idle replica draws 0.83 nA at tt and 21 nA at ff_hot. Its long NMOS devices still conduct at VGS = 0 (a unit sink on `vbn` leaks about 80 pA at tt and 1 to 2 nA at ff_hot), and nothing outside the cell can turn them further off. A supply switch would have to be as wide as the devices it cuts off, and a drop of 1 mV across it would already move the replica's tails by 3%. The power row is at tt, where the 2 nA of the row is under 3% of the margin at code 15. The note on the replica's idle state gives the attempts.
+The idle replica draws 0.83 nA at tt and 21 nA at ff_hot. Its long NMOS devices still conduct at VGS = 0 (a unit sink on `vbn` leaks about 80 pA at tt and 1 to 2 nA at ff_hot), and nothing outside the cell can turn them further off. A supply switch would have to be as wide as the devices it cuts off, and a drop of 1 mV across it would already move the replica's tails by 3%. The power row is at tt, where the 2 nA of the row is under 3% of the margin at code 15. The note on the idle state of the replica gives the attempts.
