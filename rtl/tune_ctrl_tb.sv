@@ -7,9 +7,12 @@ module tune_ctrl_tb;
 
   localparam real PERIOD_NS = 1.0e9 / REFERENCE_HZ;
   localparam int SETTLE_PERIODS = 256;
+  localparam int START_PERIODS = 1536;
+  localparam int HOLD_PERIODS = 256;
 
   // The replica's offset current, as a share of its signal current. Its sign follows the
-  // chopper, so it integrates to zero only when the chopper turns over at exactly N/2.
+  // chopper, so it integrates to zero only when each chopper state lasts exactly N/2 periods
+  // with Ct connected.
   localparam real REPLICA_OFFSET = 0.2;
   localparam real COMPARATOR_DELAY_NS = 100.0;
 
@@ -25,6 +28,7 @@ module tune_ctrl_tb;
   logic       replica_en;
   logic       int_reset;
   logic       chop;
+  logic       hold;
   logic       comp_clk;
 
   tune_ctrl dut (.*);
@@ -58,10 +62,10 @@ module tune_ctrl_tb;
   // Read by reduction rather than $isunknown, which Icarus 13 gets wrong on a concatenation
   logic watch_unknown = 1'b0;
 
-  always @(code_dac, done, replica_en, int_reset, chop, comp_clk)
+  always @(code_dac, done, replica_en, int_reset, chop, hold, comp_clk)
     if (watch_unknown)
-      check((^{code_dac, done, replica_en, int_reset, chop, comp_clk}) !== 1'bx,
-            $sformatf("unknown output %b", {code_dac, done, replica_en, int_reset, chop, comp_clk}));
+      check((^{code_dac, done, replica_en, int_reset, chop, hold, comp_clk}) !== 1'bx,
+            $sformatf("unknown output %b", {code_dac, done, replica_en, int_reset, chop, hold, comp_clk}));
 
   // Outside a trial or a held result the pins drive the DAC
   always @(code_dac, code_pin, replica_en, done) begin
@@ -71,21 +75,50 @@ module tune_ctrl_tb;
   end
 
   // Replica and comparator model
-  // The cutoff of every code is its typical figure times a spread. The replica's output,
-  // in units of the threshold, grows at 2 pi f / COUNT_RATIO per second, so it reaches the
-  // threshold after the count of a target whose midpoint cutoff equals f.
+  // The cutoff of every code is its typical figure times a spread. While Ct integrates, the
+  // replica's output, in units of the threshold, grows at 2 pi f / COUNT_RATIO per second, so
+  // it reaches the threshold after the count of a target whose midpoint cutoff equals f. Ct
+  // keeps its charge while hold is high and loses it while int_reset is high.
   real spread = 1.0;
   real spread_list[3] = '{0.82, 1.0, 1.2};
   logic [3:0] search_target = 4'd0;
   real code_changed_ns = 0.0;
-  real integration_start_ns = -1.0;
-  real chop_turned_ns = -1.0;
-  int comparisons = 0;
   real tune_rose_ns = 0.0;
+  real replica_on_ns = -1.0;
+  real integration_start_ns = -1.0;
+  real hold_rose_ns = -1.0;
+  real hold_fell_ns = -1.0;
+  real chop_turned_ns = -1.0;
+  real hold_changed_ns = -1.0;
+  real reset_changed_ns = -1.0;
+  int releases = 0;
+  int comparisons = 0;
+
+  real level = 0.0;
+  real level_since_ns = 0.0;
+  logic integrating_before = 1'b0;
+  logic chop_before = 1'b0;
+  logic [3:0] code_before = 4'd0;
 
   function automatic real cutoff_hz(input int code);
     return spread * typical_cutoff_hz(code);
   endfunction
+
+  function automatic real replica_level();
+    real rate = 2.0 * 3.141592653589793 * cutoff_hz(code_before) / COUNT_RATIO * 1.0e-9;
+    real share = chop_before ? 1.0 - REPLICA_OFFSET : 1.0 + REPLICA_OFFSET;
+    if (!integrating_before) return level;
+    return level + rate * share * ($realtime - level_since_ns);
+  endfunction
+
+  always @(replica_en, int_reset, hold, chop, code_dac) begin : replica
+    level = replica_level();
+    level_since_ns = $realtime;
+    integrating_before = replica_en === 1'b1 && int_reset === 1'b0 && hold === 1'b0;
+    chop_before = chop;
+    code_before = code_dac;
+    if (int_reset !== 1'b0) level = 0.0;
+  end
 
   always @(code_dac) code_changed_ns = $realtime;
 
@@ -94,42 +127,89 @@ module tune_ctrl_tb;
     tune_rose_ns = $realtime;
   end
 
+  always @(posedge replica_en) begin
+    replica_on_ns = $realtime;
+    releases = 0;
+    check($realtime - tune_rose_ns < 4.0 * PERIOD_NS,
+          $sformatf("replica switched on %0.1f ns after tune rose", $realtime - tune_rose_ns));
+  end
+
+  always @(hold) hold_changed_ns = $realtime;
+
+  always @(int_reset) reset_changed_ns = $realtime;
+
+  // The first trial waits for the replica to start, the others for the DAC lines
   always @(negedge int_reset)
     if (replica_en) begin
       integration_start_ns = $realtime;
+      hold_rose_ns = -1.0;
+      hold_fell_ns = -1.0;
       chop_turned_ns = -1.0;
+      check(!hold && !chop, "integration starts with hold or the chopper high");
       check($realtime - code_changed_ns > SETTLE_PERIODS * PERIOD_NS - 1.0,
             $sformatf("Ct released %0.1f ns after the code changed", $realtime - code_changed_ns));
+      if (releases == 0)
+        check($realtime - replica_on_ns > START_PERIODS * PERIOD_NS - 1.0,
+              $sformatf("first trial released %0.1f ns after the replica was switched on",
+                        $realtime - replica_on_ns));
+      releases++;
     end
 
-  always @(posedge chop)
-    if (replica_en && !int_reset) chop_turned_ns = $realtime;
+  always @(posedge hold) begin
+    hold_rose_ns = $realtime;
+    #0.1;
+    check(replica_en && !int_reset && !chop, "hold rose outside the first half of an integration");
+  end
+
+  always @(negedge hold) begin
+    hold_fell_ns = $realtime;
+    #0.1;
+    if (replica_en)
+      check(!int_reset && chop && !comp_clk, "hold fell outside an integration or before the chopper turned");
+  end
+
+  // The chopper may change in the hold or with Ct shorted, but never on the edge where either
+  // starts or ends, and the whole search may end on any edge.
+  always @(chop) begin : chopper
+    real changed_ns;
+    changed_ns = $realtime;
+    #0.1;
+    if (replica_en === 1'b1) begin
+      check(hold === 1'b1 || int_reset === 1'b1, "chopper changed while Ct integrates");
+      check(hold_changed_ns < changed_ns && reset_changed_ns < changed_ns,
+            "chopper changed on the edge of hold or int_reset");
+      if (chop === 1'b1) chop_turned_ns = changed_ns;
+    end
+  end
 
   always @(posedge comp_clk) begin : comparison
     real first_ns;
+    real hold_ns;
     real second_ns;
-    real rate;
-    real level;
     real half_ns;
 
     comparisons++;
     half_ns = (last_half_count(search_target) + 1) * PERIOD_NS;
-    first_ns = chop_turned_ns - integration_start_ns;
-    second_ns = $realtime - chop_turned_ns;
-    check(replica_en && !int_reset && chop, "comparator clocked outside an integration");
-    check(integration_start_ns >= 0.0 && chop_turned_ns > integration_start_ns,
-          "no chopper turn in the integration");
+    first_ns = hold_rose_ns - integration_start_ns;
+    hold_ns = hold_fell_ns - hold_rose_ns;
+    second_ns = $realtime - hold_fell_ns;
+    check(replica_en && !int_reset && !hold && chop, "comparator clocked outside an integration");
+    check(integration_start_ns >= 0.0 && hold_rose_ns > integration_start_ns && hold_fell_ns > hold_rose_ns,
+          "no hold in the integration");
     check(first_ns > half_ns - 1.0 && first_ns < half_ns + 1.0,
           $sformatf("first half %0.1f ns, not %0.1f ns", first_ns, half_ns));
     check(second_ns > half_ns - 1.0 && second_ns < half_ns + 1.0,
           $sformatf("second half %0.1f ns, not %0.1f ns", second_ns, half_ns));
-    check($realtime - code_changed_ns > SETTLE_PERIODS * PERIOD_NS + 2.0 * half_ns - 1.0,
+    check(hold_ns > HOLD_PERIODS * PERIOD_NS - 1.0 && hold_ns < HOLD_PERIODS * PERIOD_NS + 1.0,
+          $sformatf("hold %0.1f ns, not %0.1f ns", hold_ns, HOLD_PERIODS * PERIOD_NS));
+    check(chop_turned_ns - hold_rose_ns > PERIOD_NS - 1.0 && chop_turned_ns - hold_rose_ns < PERIOD_NS + 1.0,
+          $sformatf("chopper turned %0.1f ns after hold rose, not one period", chop_turned_ns - hold_rose_ns));
+    check(hold_fell_ns - chop_turned_ns > PERIOD_NS - 1.0, "hold fell within a period of the chopper turning");
+    check($realtime - code_changed_ns > SETTLE_PERIODS * PERIOD_NS + 2.0 * half_ns + hold_ns - 1.0,
           "code changed during the trial");
 
-    rate = 2.0 * 3.141592653589793 * cutoff_hz(code_dac) / COUNT_RATIO * 1.0e-9;
-    level = rate * ((1.0 + REPLICA_OFFSET) * first_ns + (1.0 - REPLICA_OFFSET) * second_ns);
     integration_start_ns = -1.0;
-    comp_out <= #(COMPARATOR_DELAY_NS) (level > 1.0);
+    comp_out <= #(COMPARATOR_DELAY_NS) (replica_level() > 1.0);
   end
 
   // Expected result
@@ -163,7 +243,7 @@ module tune_ctrl_tb;
   endfunction
 
   function automatic int search_periods(input int target);
-    return 4 + 4 * (SETTLE_PERIODS + 2 * (last_half_count(4'(target)) + 1) + 1);
+    return 4 + START_PERIODS + 3 * SETTLE_PERIODS + 4 * (2 * (last_half_count(4'(target)) + 1) + HOLD_PERIODS + 1);
   endfunction
 
   // Stimulus helpers
@@ -181,7 +261,8 @@ module tune_ctrl_tb;
     check(done === 1'b0, $sformatf("%s: done high", when));
     check(replica_en === 1'b0, $sformatf("%s: replica on", when));
     check(int_reset === 1'b1, $sformatf("%s: Ct not in reset", when));
-    check(chop === 1'b0 && comp_clk === 1'b0, $sformatf("%s: chopper or comparator clock high", when));
+    check(chop === 1'b0 && hold === 1'b0 && comp_clk === 1'b0,
+          $sformatf("%s: chopper, hold or comparator clock high", when));
   endtask
 
   // Waits for a trial of the given index (0 for the MSB) to reach the middle of its integration
@@ -217,7 +298,7 @@ module tune_ctrl_tb;
     end
     check(comparisons - start_comparisons == 4,
           $sformatf("%0d comparisons", comparisons - start_comparisons));
-    check(!replica_en && int_reset && !chop && !comp_clk, "replica controls not idle when done");
+    check(!replica_en && int_reset && !chop && !hold && !comp_clk, "replica controls not idle when done");
   endtask
 
   task automatic end_search();
@@ -402,6 +483,40 @@ module tune_ctrl_tb;
     code_pin = 4'd2;
     wait (done === 1'b1);
     check(code_dac == 4'd8, $sformatf("search moved to the new pins, code %0d", code_dac));
+    end_search();
+
+    // tune falling in the hold, after the chopper turned
+    start_case("abort in the hold");
+    code_pin = 4'd7;
+    periods(0.3);
+    tune = 1'b1;
+    wait_integration(1);
+    @(posedge hold);
+    periods(10);
+    check(hold && chop, "not in the hold with the chopper turned");
+    tune = 1'b0;
+    #1;
+    check_idle("tune fell in the hold");
+    periods(3);
+    search(7, 1.0);
+    check(code_dac == 4'd7, "no search after the abort in the hold");
+    end_search();
+
+    // rst_n while the replica starts, before the first trial
+    start_case("rst_n in the start wait");
+    code_pin = 4'd8;
+    periods(0.3);
+    tune = 1'b1;
+    @(posedge replica_en);
+    periods(START_PERIODS / 2);
+    check(replica_en && int_reset && releases == 0, "not in the start wait");
+    rst_n = 1'b0;
+    #1;
+    check_idle("rst_n low in the start wait");
+    rst_n = 1'b1;
+    end_search();
+    search(8, 1.0);
+    check(code_dac == 4'd8, "no search after rst_n in the start wait");
     end_search();
 
     watch_unknown = 1'b0;

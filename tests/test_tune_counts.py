@@ -36,8 +36,27 @@ def test_count_of_a_known_midpoint():
 
 
 def test_count_ratio():
-    assert tune_counts.count_ratio(2.0, 15.0, 36.0, 64.0) == pytest.approx(0.625)
-    assert tune_counts.count_ratio(3.0, 10.0, 64.0, 36.0) == pytest.approx(0.625)
+    assert tune_counts.count_ratio(2.0, 15.0, 1.0, 1.0, 36.0, 64.0) == pytest.approx(0.625)
+    assert tune_counts.count_ratio(3.0, 10.0, 1.0, 1.0, 64.0, 36.0) == pytest.approx(0.625)
+    # Ct' = Ct / 0.8 and a secant Gm at half the small-signal one each raise the count
+    assert tune_counts.count_ratio(2.0, 15.0, 0.8, 0.5, 36.0, 64.0) == pytest.approx(0.625 / 0.8 / 0.5)
+
+
+def test_count_at_code_8_of_the_replica_note():
+    # At code 8's own cutoff (about 737 Hz at tt) the replica note's example gives T of about
+    # 186 us, about 190 periods, from 4 Ct' / Gm with Gm = 451 nS and Ct' = 20.95 pF
+    ratio = tune_counts.count_ratio(tune_counts.THRESHOLD_RATIO, tune_counts.CT_PF, tune_counts.RAMP_RATIO,
+                                    tune_counts.COMPRESSION, tune_counts.C1_PF, tune_counts.C2_PF)
+    periods = tune_counts.REFERENCE_HZ * ratio / (2 * math.pi * 737.0)
+    assert periods == pytest.approx(190, abs=2)
+    assert periods / tune_counts.REFERENCE_HZ == pytest.approx(186e-6, rel=0.015)
+
+
+def test_default_constants_are_the_replica_figures():
+    assert tune_counts.THRESHOLD_RATIO == 2.0
+    assert tune_counts.CT_PF == 20.0
+    assert tune_counts.CT_PF / tune_counts.RAMP_RATIO == pytest.approx(20.94, abs=0.01)
+    assert tune_counts.COMPRESSION == pytest.approx(451.4 / 463.4, abs=1e-3)
 
 
 @pytest.mark.parametrize("cutoffs", [
@@ -51,8 +70,13 @@ def test_garbled_cutoffs_fail(cutoffs):
         tune_counts.midpoint_cutoffs(cutoffs)
 
 
-@pytest.mark.parametrize("values", [(0.0, 15.0, 35.0, 72.0), (2.0, -15.0, 35.0, 72.0),
-                                    (2.0, 15.0, float("inf"), 72.0)])
+@pytest.mark.parametrize("values", [(0.0, 15.0, 0.955, 0.974, 35.0, 72.0),
+                                    (2.0, -15.0, 0.955, 0.974, 35.0, 72.0),
+                                    (2.0, 15.0, 0.955, 0.974, float("inf"), 72.0),
+                                    (2.0, 20.0, 0.0, 0.974, 35.0, 72.0),
+                                    # Ct'/Ct and small-signal over secant Gm given inverted
+                                    (2.0, 20.0, 1 / 0.955, 0.974, 35.0, 72.0),
+                                    (2.0, 20.0, 0.955, 1 / 0.974, 35.0, 72.0)])
 def test_garbled_ratios_fail(values):
     with pytest.raises(tune_counts.CountError):
         tune_counts.count_ratio(*values)
