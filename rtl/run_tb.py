@@ -10,6 +10,28 @@ from pathlib import Path
 RTL = Path(__file__).resolve().parent
 # The testbench goes first, so that its timescale covers the design too
 SOURCES = [RTL / "tune_ctrl_tb.sv", RTL / "tune_ctrl.sv"]
+FIGURES = ("failures", "cases", "not_nearest")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def read_figures(text):
+    """The testbench's closing figures, each printed exactly once. Every failed check prints a
+    FAIL line, so their count must equal the failures figure."""
+    figures = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise ReportError(f"the testbench printed {name} {len(values)} times, not once")
+        figures[name] = int(values[0])
+    printed = len(re.findall(r"^FAIL ", text, re.MULTILINE))
+    if printed != figures["failures"]:
+        raise ReportError(f"{printed} FAIL lines against failures = {figures['failures']}")
+    if figures["cases"] == 0:
+        raise ReportError("the testbench ran no case")
+    return figures
 
 
 def main():
@@ -32,10 +54,11 @@ def main():
         return 1
 
     # A run that ends without its figures did not finish
-    for figure in ("failures", "cases"):
-        if not re.search(rf"^{figure} = \d+$", run.stdout, re.MULTILINE):
-            print(f"the testbench printed no {figure}", file=sys.stderr)
-            return 1
+    try:
+        read_figures(run.stdout)
+    except ReportError as error:
+        print(error, file=sys.stderr)
+        return 1
     return 0
 
 
