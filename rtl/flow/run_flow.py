@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 FLOW_DIR = Path(__file__).resolve().parent
 ROOT = FLOW_DIR.parent.parent
@@ -34,26 +35,75 @@ def run(command, log, env):
     return log.read_text()
 
 
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
 def number(pattern, text, what):
-    match = re.search(pattern, text, re.MULTILINE)
-    if not match:
-        raise FlowError(f"no {what} in the report")
-    return float(match.group(1))
+    matches = re.findall(pattern, text, re.MULTILINE)
+    if len(matches) != 1:
+        raise FlowError(f"{len(matches)} lines of {what} in the report, not one")
+    return float(matches[0])
 
 
-def route_violations(logs):
-    metrics = json.loads((logs / "5_2_route.json").read_text())
-    if "detailedroute__route__drc_errors" not in metrics:
-        raise FlowError("the router's metrics hold no DRC count")
-    return int(metrics["detailedroute__route__drc_errors"])
+def slacks(report):
+    """Worst setup and hold slack in ns from report_worst_slack."""
+    return (number(rf"^worst slack max {NUMBER}$", report, "setup slack"),
+            number(rf"^worst slack min {NUMBER}$", report, "hold slack"))
 
 
-def klayout_violations(reports):
-    database = (reports / "6_drc.lyrdb").read_text()
-    descriptions = dict(re.findall(r"<category>\s*<name>'?(.*?)'?</name>\s*<description>(.*?)</description>",
-                                   database, re.S))
-    found = re.findall(r"<item>.*?<category>'?(.*?)'?</category>", database, re.S)
-    chip = [rule for rule in found if CHIP_RULE.search(descriptions.get(rule, ""))]
+def idle_power(report):
+    """Total, leakage and clock gate power in W from the idle power report."""
+    sections = re.split(r"^idle$", report, flags=re.MULTILINE)
+    if len(sections) != 2:
+        raise FlowError("the power report has no single idle section")
+    idle = sections[1]
+    columns = r"\s+".join([NUMBER] * 4)
+    total = re.findall(rf"^Total\s+{columns}\s+[\d.]+%$", idle, re.MULTILINE)
+    gate = re.findall(rf"^\s*{columns}\s+clock_gate\s*$", idle, re.MULTILINE)
+    if len(total) != 1 or len(gate) != 1:
+        raise FlowError("no single Total row and clock_gate row in the idle power report")
+    internal, switching, leakage, power = map(float, total[0])
+    if min(internal, switching, leakage) < 0 or abs(internal + switching + leakage - power) > 1e-3 * power:
+        raise FlowError(f"the idle power's Total row does not add up: {total[0]}")
+    return {"idle": power, "leakage": leakage, "clock_gate": float(gate[0][3])}
+
+
+def route_violations(path):
+    try:
+        metrics = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"the router's metrics are not JSON: {error}") from None
+    count = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+        raise FlowError(f"the router's metrics hold no DRC count: {count!r}")
+    return count
+
+
+def klayout_violations(path):
+    """Rule of every violation in a KLayout report database, an item counted by its multiplicity,
+    and those of them that judge a whole chip."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise FlowError(f"{path} is not a KLayout report database: {error}") from None
+    categories, items = root.find("categories"), root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise FlowError(f"{path} is not a whole KLayout report database")
+
+    descriptions = {}
+    for category in categories.iter("category"):
+        descriptions[category.findtext("name", "").strip("'")] = category.findtext("description", "")
+
+    found = []
+    for item in items.iter("item"):
+        rule = item.findtext("category", "").strip("'")
+        if rule not in descriptions:
+            raise FlowError(f"a violation of {rule!r}, which the database does not list")
+        multiplicity = item.findtext("multiplicity", "1")
+        if not multiplicity.isdigit() or int(multiplicity) < 1:
+            raise FlowError(f"a violation of {rule} with multiplicity {multiplicity!r}")
+        found += [rule] * int(multiplicity)
+    chip = [rule for rule in found if CHIP_RULE.search(descriptions[rule])]
     return found, chip
 
 
@@ -86,16 +136,15 @@ def main():
             report = run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "report.tcl")], work / f"timing_{corner}.log",
                          dict(env, REPORT_KIND="timing", REPORT_LIBERTY=str(libraries / liberty),
                               REPORT_RESULTS=str(results)))
-            setup[corner] = number(r"^worst slack max (\S+)", report, f"setup slack at {corner}")
-            hold[corner] = number(r"^worst slack min (\S+)", report, f"hold slack at {corner}")
+            setup[corner], hold[corner] = slacks(report)
             print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
             print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
         print(f"setup_slack_ns = {min(setup.values()):.4f}")
         print(f"hold_slack_ns = {min(hold.values()):.4f}")
 
         # Violations after routing, by the router and by the kit's KLayout deck
-        print(f"drc_violations = {route_violations(logs)}")
-        found, chip = klayout_violations(reports)
+        print(f"drc_violations = {route_violations(logs / '5_2_route.json')}")
+        found, chip = klayout_violations(reports / "6_drc.lyrdb")
         print(f"klayout_block_violations = {len(found) - len(chip)}")
         print(f"klayout_chip_rule_violations = {len(chip)}")
         if chip:
@@ -105,14 +154,10 @@ def main():
         report = run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "report.tcl")], work / "power.log",
                      dict(env, REPORT_KIND="power", REPORT_LIBERTY=str(libraries / TYPICAL),
                           REPORT_RESULTS=str(results)))
-        idle = report[report.index("idle"):]
-        total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", idle, re.MULTILINE)
-        gate = re.search(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+clock_gate$", idle, re.MULTILINE)
-        if not total or not gate:
-            raise FlowError("no idle power in the power report")
-        print(f"idle_power_nw = {1e9 * float(total.group(4)):.2f}")
-        print(f"leakage_nw = {1e9 * float(total.group(3)):.2f}")
-        print(f"clock_gate_nw = {1e9 * float(gate.group(4)):.2f}")
+        power = idle_power(report)
+        print(f"idle_power_nw = {1e9 * power['idle']:.2f}")
+        print(f"leakage_nw = {1e9 * power['leakage']:.2f}")
+        print(f"clock_gate_nw = {1e9 * power['clock_gate']:.2f}")
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
