@@ -39,15 +39,21 @@ At 1 pA the figures of `cmstep` (ss_cold), `thd` (tt), `startup` (ff_cold) and `
 
 ## Present times
 
-With the three cells drawn, these are the latest whole runs, each on eight cores shared with other work:
+With the three cells drawn, these are the whole runs of commit a02d50c (7822df4 for `gm.toml`, whose cell is the same), each on eight cores shared with other work. Wall and CPU times are from `/usr/bin/time` around each command, and the CPU time counts every `ngspice` and tool that the run started.
 
-| Run | Commit | Wall time | CPU time |
-|---|---|---|---|
-| `signoff run signoff/gm.toml` (two faults, each rerunning `gm_step` at five corners) | 8a37391 | 10.8 min | 31 CPU-minutes |
-| `signoff run signoff/dac.toml -j 5` | the merge of the DAC driver capacitors | 0.7 min | 2.6 CPU-minutes |
-| the spec check of `signoff run signoff/mahogany.toml -j 6`, ahead of the DAC driver change | dbcf964 | 34 min | not recorded |
+| Run | Wall time | CPU time |
+|---|---|---|
+| `signoff run signoff/mahogany.toml -j 4` (36 rows, four faults) | 112.5 min | 343 CPU-minutes |
+| `signoff run signoff/gm.toml -j 2` (two faults, each rerunning `gm_step` at five corners) | 21.9 min | 28.4 CPU-minutes |
+| `signoff run signoff/bias.toml -j 2` | 1.4 min | 2.7 CPU-minutes |
+| `signoff run signoff/dac.toml -j 2` | 1.7 min | 3.1 CPU-minutes |
+| `make crossings` (-j 4, nine crossings) | 19.9 min | 62 CPU-minutes |
 
-`gm_step` now runs a third transient per code, 0.3 ms of the `vb2` step at 0.1 µs steps, and it takes about 90 s a corner on the extracted cell. `supplykick` takes about 83 s a corner with the extracted `gm` (1.6 ms of trapezoidal steps of 0.5 µs). `codestep` runs the three code changes in one 20 ms transient. `.ci/run` prints its own CPU time at the end, which is the figure to hold under 200 CPU-minutes.
+In the filter run the spec check took 70.5 minutes and the faults 42 minutes. Summed over the run folders (from the first to the last file written in each), the benches of the spec check took 277 minutes under that load: `model` 57, `codes` 46, `overdrive` 35, `function` 20, `cmstep` 19, `startup` 16, `codestep` 15 (ten runs), `thd` 14 (fifteen runs with the mismatch samples), `drift` 13, `ac` 13 (twenty-five runs), `supplykick` 10, `gm_dc` 7, `offset` 6, and `bias_op`, `power` and `noise` 2 each. The faults took 76 minutes for `c2_halves_grounded` (the model at five corners), 55 for `dac_code_pins_swapped` (the 16 operating points of `codes` at five corners), 15 for `gm_cmfb_caps_missing` and 4 for `gm3_outputs_crossed`.
+
+`dac_code_pins_swapped` now fails the row `dac_order` on the DAC's own bench `dac_codes`, a few seconds a corner, which saves about 50 of those minutes. Even so, CI comes to about 300 CPU-minutes on these figures, against the 200 that it must stay under, so the pending list carries it. The largest shares are the per-code operating points of `codes` and of the model's cell decks, each solved from scratch after `reset`, and the two 50 ms transients of `overdrive`.
+
+`gm_step` runs a third transient per code, 0.3 ms of the `vb2` step at 0.1 µs steps, and it takes about 90 s a corner on the extracted cell. `supplykick` takes about two minutes a corner (1.6 ms of trapezoidal steps of 0.5 µs). `codestep` runs the three code changes in one 20 ms transient. `.ci/run` prints its own CPU time at the end.
 
 ## With the schematic
 
