@@ -36,7 +36,7 @@ Each transconductor is a gate-driven, source-degenerated PMOS pair in weak inver
 
 All three cells are drawn (`gm`, `bias` and `dac`), and every filter row runs on their extracted netlists. The filter capacitors and the top level remain schematic. The datasheet, `doc/datasheet.md`, describes the filter for an integrator, with every row, the dynamic range at each code, the special cases and the plots.
 
-The figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 4` of commit a02d50c, which met all 36 rows (MAHFAULTS). `gm_stability` is from `signoff run signoff/gm.toml -j 2` of commit 7822df4 (SIGNOFF PASS, both planted faults caught), whose `gm` cell is that of a02d50c, on the extracted cell alone.
+The figures below are the datasheet's, from `signoff run signoff/mahogany.toml -j 4` of commit a02d50c, whose verdict was SIGNOFF PASS (all 36 rows met, 4 of 4 planted faults caught). `gm_stability` is from `signoff run signoff/gm.toml -j 2` of commit 7822df4 (SIGNOFF PASS, both planted faults caught), whose `gm` cell is that of a02d50c, on the extracted cell alone.
 
 | Row | Specification | tt | Worst corner |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The project is judged by `signoff`, the sign-off command installed on the machin
 | `signoff/gm.toml` | analog | the drawn `gm` cell: DRC, LVS, extraction, and the row `gm_stability` on the extracted cell at the five corners (the diode loops, the CMFB and the ring of the I2 sink line); two planted faults |
 | `signoff/bias.toml` | analog | the drawn `bias` cell: DRC, LVS, extraction, and its start-up from a 10 µs and a 1 ms supply ramp |
 | `signoff/dac.toml` | analog | the drawn `dac` cell: DRC, LVS, extraction, I1/I2 at code 8 and I1 rising at every code |
-| `signoff/mahogany.toml` | models | every locked row of the filter at the five corners and over mismatch, the project's own rows, and the planted circuit faults, on the extracted cells |
+| `signoff/mahogany.toml` | models | every locked row of the filter at the five corners and over mismatch, the project's own rows, and the planted circuit faults, on the extracted cells; the first rows of the tuning loop's blocks at tt (the replica's ramp and idle current, the logic's testbench, its timing, routing and idle power) |
 
 `signoff/gm.toml` and `signoff/mahogany.toml` include their locked limits files (`signoff/gm.limits.toml`, `signoff/mahogany.limits.toml`), which are never edited. The rows of `bias.toml` and `dac.toml` are the project's own.
 
@@ -97,7 +97,8 @@ CI runs `.ci/run`, which installs what it uses, calls `make test` and prints its
 
 | Folder | Contents |
 |---|---|
-| `design/` | one hand-written ngspice subcircuit a file: `gm`, `bias`, `dac` and the top level `biquad` |
+| `design/` | one hand-written ngspice subcircuit a file: `gm`, `bias`, `dac` and the top level `biquad`, and `tune`, the replica integrator of the tuning loop |
+| `rtl/` | the tuning loop's logic `tune_ctrl.sv`, its Icarus testbench, the generator of its count table and its OpenROAD flow (`rtl/flow/`) |
 | `benches/` | plain ngspice decks, one a bench, `measure.py` for the transient figures, `loop_gain.py` for the loop gains, and `reference_replicas.sp`, the copies through which benches read the reference's branches |
 | `benches/block/` | block benches of `gm`, `bias` and `dac` |
 | `model/` | the Python model (`fit.py`, `biquad.py`), the ngspice runs it fits to (`spice.py` and its decks in `decks/`), and `bench.py`, the command bench `model` |

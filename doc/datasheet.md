@@ -216,4 +216,4 @@ Every bench instantiates the whole filter (`design/biquad.sp`) unless it says ot
 
 ## Where the figures come from
 
-Every filter figure in this datasheet, the dynamic range table and the plots come from `signoff run signoff/mahogany.toml -j 4` of commit a02d50c, with `gm`, `bias` and `dac` extracted (36 of 36 rows met, MAHFAULTS), whose spec folder `doc/plots.py` read. `gm_stability` comes from `signoff run signoff/gm.toml -j 2` of commit 7822df4 (SIGNOFF PASS, both planted faults caught), whose `gm` cell is that of a02d50c. The cell sizes are those printed by the layout scripts at a02d50c. The circuits, layout scripts and benches of the filter have not changed since that commit, apart from the folder in which the layout scripts let the kit keep its temporary files. The model and its agreement with the transistors are described in the note on the model, the loop margins in the note on loop stability, and the crossings of the specification's ranges outside the five corners in the note on the crossings.
+Every filter figure in this datasheet, the dynamic range table and the plots come from `signoff run signoff/mahogany.toml -j 4` of commit a02d50c, with `gm`, `bias` and `dac` extracted (SIGNOFF PASS: 36 of 36 rows met, 4 of 4 planted faults caught), whose spec folder `doc/plots.py` read. `gm_stability` comes from `signoff run signoff/gm.toml -j 2` of commit 7822df4 (SIGNOFF PASS, both planted faults caught), whose `gm` cell is that of a02d50c. The cell sizes are those printed by the layout scripts at a02d50c. The circuits, layout scripts and benches of the filter have not changed since that commit, apart from the folder in which the layout scripts let the kit keep its temporary files. The model and its agreement with the transistors are described in the note on the model, the loop margins in the note on loop stability, and the crossings of the specification's ranges outside the five corners in the note on the crossings.
