@@ -342,3 +342,45 @@ design that showed it.
      - ``code_change`` and ``code_change_slow_edge`` at the five corners, with ``codestep``
        running 8 to 0, 0 to 15 and 15 to 0 without added time points; ``make crossings``
        includes ``codestep``.
+   * - B1
+     - Power-down would pull ``vbp`` to ``vdd``, so ``xsense`` stops holding ``start`` high,
+       but ``start`` falls only through the leakage of ``xclear`` against ``xhold``. After a
+       short pulse, or any pulse when cold, the injector stays off and the reference regrows
+       from leakage (about 1 ms at tt, about 0.3 s at ss_cold).
+     - critical
+     - ``pd`` also holds ``start`` low and opens the injector's source, so that its release
+       fires the injector as at power-up. Every ``pd`` switch leaks under 1% of the smallest
+       branch at ff_hot.
+     - Not built yet (``power_down`` on the pending list). The bench is to print the supply
+       current while down and the time back for 20 µs and 50 ms pulses.
+   * - B2
+     - A flip-flop of the kit's library costs about 36 nW at 1.024 MHz, so some 25 running
+       freely would take about 0.9 µW against 90 nW of margin at code 15, and the logic in
+       ``d_cosim`` draws no supply current, so the power row would pass.
+     - critical
+     - No flip-flop is clocked outside a search: a rising edge of ``tune`` sets the request
+       asynchronously, and the kit's latch-based clock gate stops the clock at its pin.
+     - ``tune_idle_power`` from the flow's power report: 58 nW against the row's 20 nW, of
+       which 17 nW is the clock gate's own clock pin (pending). The row on the sum with the
+       transistor power at code 15 comes with the whole loop (``tune_power``, pending).
+   * - B3
+     - A count set at the target's cutoff returns the code below it, the half step is 6.9%
+       at code 6, and the replica against the filter spreads with two cells, not one.
+     - major
+     - The count sits at the geometric midpoint to the next code's cutoff, the budget is
+       written for targets 6 to 10, and the tuned error is a row of the project's own at the
+       five corners, with the mismatch spread printed.
+     - ``tune_nearest`` in the logic's testbench (stretch: the codes are evenly spaced in
+       hertz, so the midpoint count misses the nearest code by one at a spread of 0.82 for
+       target 6). The tuned-error row and the model's search are not built yet
+       (``tune_loop``, ``tune_model_search``).
+   * - B4
+     - After a ``tune`` pulse ``done`` read high while the pins drove the DAC, a stopped
+       clock froze a trial code, and ``pd`` or ``rst_n`` mid-search let the search decide on
+       zero signals and raise ``done``.
+     - major
+     - The logic's state alone selects the pins, a trial code or the held result. ``tune``
+       falling, ``rst_n`` low or ``pd`` high abort at once without the clock, return the DAC
+       to the pins, switch the replica off and clear ``done``.
+     - ``tune_logic`` (Icarus testbench, every case of the finding). The ``d_cosim`` run of
+       ``pd`` mid-search comes with the whole loop.
